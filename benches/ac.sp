@@ -1,0 +1,17 @@
+channel ac bench: transimpedance and bandwidth into 10 pF
+.param q=1000
+.include $ROOT/benches/channel_bench.spice
+.include $ROOT/benches/nodeset.spice
+vsup vsup 0 {vdd}
+vdrv drvs 0 0
+vdrvb drvbs 0 0
+itest 0 iin dc 0 ac 1    $ current into IIN, the resonator as its source impedance
+
+.control
+op
+source $ROOT/benches/guards.ngs
+ac dec 40 1k 100meg
+let zt = v(out) - v(vmid)
+wrdata ac.dat zt
+.endc
+.end

@@ -1,0 +1,22 @@
+* The channel in its bench: supply through 1 ohm, resonator at IIN, REF network, loads.
+* The deck gives vsup, the drive sources vdrv and vdrvb, and the parameter q.
+.include ../cells/tia.spice
+.include ../cells/ina.spice
+.include ../cells/vmid.spice
+.include ../cells/channel.spice
+.include resonator.spice
+
+* SUPPLY
+rsup vsup vdd 1
+
+* CHANNEL AND LOADS
+xdut vdd 0 iin ref out vmid channel
+cout out 0 10p
+cnext vmid 0 10p    $ next stage's input on the VMID pin
+
+* RESONATOR, DRIVE AND REF NETWORK
+xres drv iin 0 resonator q={q}
+rdrv drvs drv 50
+rdrvb drvbs drvb 50
+rref vmid ref 1k    $ REF bias from the VMID pin, no DC current
+cref drvb ref 5p    $ replica of Cft from the antiphase drive, Cref Rref = Cft Rf

@@ -1,0 +1,50 @@
+ina cmrr bench: differential over common-mode gain at DC, with bias, TIA and VMID buffer
+.param q=1000
+.include $ROOT/cells/tia.spice
+.include $ROOT/cells/ina.spice
+.include $ROOT/cells/vmid.spice
+.include $ROOT/benches/resonator.spice
+
+* INA DRIVEN FROM THE BENCH, THE REST OF THE CHANNEL AS BUILT
+.subckt ina_bench VDD VSS IIN INM INP OUT VMID
+xbias VDD VSS IB0 IB1 IB2 IB3 IB4 bias
+xtia VDD VSS IIN VMID TIA_OUT IB0 tia
+xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
+xvmid VDD VSS VMID IB4 vmid
+cw_tia TIA_OUT VSS 30f    $ wire
+cw_vmid VMID VSS 80f      $ wire
+.ends ina_bench
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+xdut vdd 0 iin inm inp out vmid ina_bench
+cout out 0 10p
+cnext vmid 0 10p
+xres drv iin 0 resonator q={q}
+rdrv drv 0 50
+
+* INPUTS FROM VMID THROUGH 1 KOHM
+vinm inm_s vmid dc 0 ac 0
+rinm inm_s inm 1k
+vinp inp_s vmid dc 0 ac 0
+rinp inp_s inp 1k
+
+.control
+op
+source $ROOT/benches/guards.ngs
+
+alter @vinp[acmag] = 0.5
+alter @vinm[acmag] = 0.5
+alter @vinm[acphase] = 180
+ac lin 1 1 1
+let vout = v(out) - v(vmid)
+wrdata cmrr_dm.dat vout
+
+alter @vinm[acphase] = 0
+alter @vinp[acmag] = 1
+alter @vinm[acmag] = 1
+ac lin 1 1 1
+let vout = v(out) - v(vmid)
+wrdata cmrr_cm.dat vout
+.endc
+.end

@@ -1,0 +1,15 @@
+channel offset bench: output offset with no input current
+.param q=1000
+.include $ROOT/benches/channel_bench.spice
+.include $ROOT/benches/nodeset.spice
+vsup vsup 0 {vdd}
+vdrv drvs 0 0
+vdrvb drvbs 0 0
+
+.control
+op
+let vout = v(out) - v(vmid)
+wrdata offset.dat vout
+source $ROOT/benches/guards.ngs
+.endc
+.end

@@ -1,0 +1,17 @@
+channel supply bench: idle supply current after start-up
+.param q=1000
+.include $ROOT/benches/channel_bench.spice
+.include $ROOT/benches/nodeset.spice
+vsup vsup 0 {vdd}
+vdrv drvs 0 0
+vdrvb drvbs 0 0
+.save v(out) v(vmid) v(vdd) v(xdut.tia_out) i(vsup)
+.save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+
+.control
+tran 100n 100u 0 1u
+let isup = i(vsup)
+wrdata supply.dat isup
+source $ROOT/benches/guards.ngs
+.endc
+.end

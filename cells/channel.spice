@@ -1,0 +1,17 @@
+.subckt channel VDD VSS IIN REF OUT VMID
+xbias VDD VSS IB0 IB1 IB2 IB3 IB4 bias
+xtia VDD VSS IIN VMID TIA_OUT IB0 tia
+xina VDD VSS TIA_OUT REF VMID OUT IB1 IB2 IB3 ina
+xvmid VDD VSS VMID IB4 vmid
+
+* WIRE LOADS
+cw_tia TIA_OUT VSS 30f    $ wire, A0 to A1
+cw_vmid VMID VSS 80f      $ wire, VMID runs to A0, A3's array and the pin
+cw_ref REF VSS 20f        $ wire
+cw_out OUT VSS 30f        $ wire
+cw_ib0 IB0 VSS 20f        $ wire, bias lines
+cw_ib1 IB1 VSS 20f        $ wire
+cw_ib2 IB2 VSS 20f        $ wire
+cw_ib3 IB3 VSS 20f        $ wire
+cw_ib4 IB4 VSS 20f        $ wire
+.ends channel
