@@ -1,12 +1,10 @@
-* The channel in its bench: supply through 1 ohm, resonator at IIN, REF network, loads.
-* The deck gives vsup, the drive sources vdrv and vdrvb, and the parameter q.
 .include ../cells/tia.spice
 .include ../cells/ina.spice
 .include ../cells/vmid.spice
 .include ../cells/channel.spice
 .include resonator.spice
 
-* SUPPLY
+* SUPPLY, SOURCE vsup IN THE DECK
 rsup vsup vdd 1
 
 * CHANNEL AND LOADS
@@ -15,6 +13,7 @@ cout out 0 10p
 cnext vmid 0 10p    $ next stage's input on the VMID pin
 
 * RESONATOR, DRIVE AND REF NETWORK
+* The deck gives the drive sources vdrv and vdrvb and the resonator's q.
 xres drv iin 0 resonator q={q}
 rdrv drvs drv 50
 rdrvb drvbs drvb 50

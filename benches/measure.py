@@ -1,11 +1,3 @@
-"""Figures of the channel's benches, computed from the vectors that each deck writes.
-
-Each deck writes its vectors with wrdata (wr_singlescale, wr_vecnames) into $SIGNOFF_DIR,
-and signoff runs `python3 benches/measure.py BENCH` after it. Every bench also writes
-guards.dat: the reference current and the VDD, VMID and TIA_OUT voltages. A run whose
-guards are out of their window exits non-zero, which voids it.
-"""
-
 import math
 import os
 import sys

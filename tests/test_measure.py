@@ -274,24 +274,30 @@ def test_loops_with_a_missing_probe_fail(tmp_path):
 
 # WHOLE POST STEP
 
+def run_offset_post(folder, iref, vmid, vout):
+    write_table(folder / "guards.dat", ["v-sweep", "guard_iref", "guard_vdd", "guard_vmid", "guard_tia"],
+                [[0, iref, 1.8, vmid, vmid]])
+    write_table(folder / "offset.dat", ["v-sweep", "vout"], [[0.0, vout]])
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "offset"],
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
 def test_voided_run_exits_nonzero(tmp_path):
-    write_table(tmp_path / "guards.dat", ["v-sweep", "guard_iref", "guard_vdd", "guard_vmid", "guard_tia"],
-                [[0, 1e-9, 1.8, 0.1, 0.1]])
-    write_table(tmp_path / "offset.dat", ["v-sweep", "vout"], [[0.0, 0.001]])
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "offset"],
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_offset_post(tmp_path, 1e-9, 0.1, 0.001)
     assert result.returncode != 0
     assert "vos_in_mv" not in result.stdout
 
 
 def test_valid_run_prints_its_figure(tmp_path):
-    write_table(tmp_path / "guards.dat", ["v-sweep", "guard_iref", "guard_vdd", "guard_vmid", "guard_tia"],
-                [[0, 10e-6, 1.8, 0.9, 0.9]])
-    write_table(tmp_path / "offset.dat", ["v-sweep", "vout"], [[0.0, 0.012]])
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "offset"],
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_offset_post(tmp_path, 10e-6, 0.9, 0.012)
     assert result.returncode == 0
     assert "vos_in_mv = 1.2\n" in result.stdout
+
+
+def test_post_without_its_data_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "noise"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
 
 
 # TIAN'S PROBE IN NGSPICE AGAINST A KNOWN LOOP
