@@ -80,4 +80,5 @@ its run when the current is below 1 uA or either voltage is off by more than 50 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, then `signoff run` on each
 configuration in signoff/, and prints signoff/pending.
 
-CI wall time on 8 cores: measured once this lands (see below).
+CI took 55 s of wall time on 8 cores in a clean clone on 2026-12-24, 44 s of it in
+`signoff run`, against the 30 minutes that CI aims at.
