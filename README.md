@@ -77,8 +77,8 @@ its run when the current is below 1 uA or either voltage is off by more than 50 
 - ngspice 45 and the SKY130 kit (sky130A under PDK_ROOT).
 - Python 3 with numpy and pytest.
 
-CI (`bash .ci/run`) installs what it uses, runs `make test`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending.
+CI (`bash .ci/run`) installs what it uses, runs `make test`, prints signoff/pending and
+then runs `signoff run` on each configuration in signoff/, so that the verdict comes last.
 
 CI took 55 s of wall time on 8 cores in a clean clone on 2026-12-24, 44 s of it in
 `signoff run`, against the 30 minutes that CI aims at.
