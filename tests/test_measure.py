@@ -302,8 +302,8 @@ def test_post_without_its_data_fails(tmp_path):
 
 # TIAN'S PROBE IN NGSPICE AGAINST A KNOWN LOOP
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_tian_probe_script_on_a_known_loop(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = open(os.path.join(ROOT, "tests", "cases", "tian_loop.sp")).read().replace("$ROOT", ROOT)
     (tmp_path / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
