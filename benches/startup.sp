@@ -17,7 +17,8 @@ alterparam tramp=1m
 reset
 tran 1u 1.1m 0 1u uic
 let iref = @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_slow.dat iref
+let supply = v(vdd)
+wrdata startup_slow.dat iref supply
 source $ROOT/benches/guards.ngs
 .endc
 .end

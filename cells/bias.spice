@@ -11,7 +11,7 @@ XMP4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8
 
 * START-UP
 * The pull-up gate sits on nbias, so the leg shuts itself off once the core runs.
-XMPK kick nbias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, high Vt
+XMPK kick nbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt fires by 1.25 V at -40 C, l 20 keeps the leg under 0.5 uA
 XMNK kick nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the pull-up
 XMNS pbias kick nbias VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current at zero state
 
