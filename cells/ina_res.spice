@@ -18,9 +18,4 @@ XR2b O2 P VSS sky130_fd_pr__res_high_po w=5.73 l=86.99 $ 5 kohm unit, w 5.73 for
 XR3b_2 r3b_mid VR VSS sky130_fd_pr__res_high_po w=5.73 l=86.99 $ 5 kohm unit, w 5.73 for 0.1% sigma
 Xdummy_right VSS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=86.99 $ edge dummy, same unit
 
-* WIRE LOADS
-Cw_r1a r1a_mid VSS 3f $ wire
-Cw_o1 O1 VSS 6f $ wire
-Cw_o2 O2 VSS 6f $ wire
-
 .ends ina_res
