@@ -13,6 +13,13 @@ xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
 xvmid VDD VSS VMID IB4 vmid
 cw_tia TIA_OUT VSS 30f    $ wire
 cw_vmid VMID VSS 80f      $ wire
+cw_ref INP VSS 20f        $ wire, REF in the channel
+cw_out OUT VSS 30f        $ wire
+cw_ib0 IB0 VSS 20f        $ wire, bias lines
+cw_ib1 IB1 VSS 20f        $ wire
+cw_ib2 IB2 VSS 20f        $ wire
+cw_ib3 IB3 VSS 20f        $ wire
+cw_ib4 IB4 VSS 20f        $ wire
 .ends ina_bench
 
 vsup vsup 0 {vdd}

@@ -256,6 +256,25 @@ def bench_supply(folder):
     return {"idd_ma": -float(np.mean(current[window])) * 1e3}
 
 
+FIRE_SHARE = 0.5   # of the settled reference current
+
+
+def firing_supply(current, supply, share=FIRE_SHARE):
+    """Supply at which the reference current first reaches share of its value at the end of the ramp."""
+    current = np.real(current)
+    supply = np.real(supply)
+    final = current[-1]
+    if not final > 0:
+        raise MeasureError("the reference carries no current at the end of the ramp")
+    above = np.nonzero(current >= share * final)[0]
+    index = above[0]
+    if index == 0:
+        raise MeasureError("the reference current is already up at the start of the ramp")
+    low, high = current[index - 1], current[index]
+    part = (share * final - low) / (high - low)
+    return supply[index - 1] + part * (supply[index] - supply[index - 1])
+
+
 def bench_startup(folder):
     figures = {}
     currents = []
@@ -264,6 +283,8 @@ def bench_startup(folder):
         iref = float(np.real(column(table, "iref"))[-1]) * 1e6
         figures[f"iref_{ramp}_ua"] = iref
         currents.append(iref)
+        if ramp == "slow":
+            figures["fire_v"] = firing_supply(column(table, "iref"), column(table, "supply"))
     figures["iref_ua"] = min(currents)
     return figures
 
@@ -299,6 +320,261 @@ def bench_loops(folder):
     return figures
 
 
+# OVERLOAD AND RECOVERY
+
+RECOVERY_SHARE = 0.01   # OUT back within 1% of its settled amplitude
+
+
+def window_phasor(time, signal, frequency, start, cycles):
+    """Complex amplitude and mean over whole cycles from start, trapezoidal on any time grid."""
+    time = np.real(time)
+    signal = np.real(signal)
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the analysis window lies outside the transient")
+    grid = np.linspace(start, stop, cycles * 200 + 1)
+    sampled = np.interp(grid, time, signal)
+    kernel = np.exp(-2j * math.pi * frequency * grid)
+    return 2 * np.trapezoid(sampled * kernel, grid) / (stop - start), np.trapezoid(sampled, grid) / (stop - start)
+
+
+def recovery_time(time, signal, reference, amplitude, after, share=RECOVERY_SHARE):
+    """Time from after until signal stays within share * amplitude of reference to the end of the run."""
+    time = np.real(time)
+    keep = time >= after
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("no samples after the burst")
+    time = time[keep]
+    outside = np.abs(np.real(signal)[keep] - reference[keep]) > share * amplitude
+    if not np.any(outside):
+        return 0.0
+    last = time[np.nonzero(outside)[0][-1]]
+    if last >= time[-1] - 1 / F_SIGNAL:
+        raise MeasureError(f"no recovery within {(time[-1] - after) * 1e6:.0f} us of the burst's end")
+    return last - after
+
+
+CASCODES = ("a0_p", "a0_n", "a1_p", "a1_n", "a2_p", "a2_n", "a3_p", "a3_n")
+CASCODE_SHARE = 0.5     # back once every cascode carries half its least current before the burst
+
+
+def cascode_recovery(table, before, start, end, share=CASCODE_SHARE):
+    """Least cascode current before and during the burst, and when every cascode is back after it."""
+    time = np.real(column(table, "time"))
+    ahead = (time >= before) & (time < start)
+    during = (time >= start) & (time <= end)
+    after = time > end
+    if not (np.any(ahead) and np.any(during) and np.count_nonzero(after) > 1):
+        raise MeasureError("the cascode currents do not cover the burst")
+    least_before = math.inf
+    least_burst = math.inf
+    back = 0.0
+    for name in CASCODES:
+        current = np.real(column(table, name))
+        floor = float(np.min(current[ahead]))
+        if not floor > 0:
+            raise MeasureError(f"cascode {name} carries no current before the burst")
+        least_before = min(least_before, floor)
+        least_burst = min(least_burst, float(np.min(current[during])))
+        low = np.nonzero(after & (current < share * floor))[0]
+        if len(low):
+            if time[low[-1]] >= time[-1] - 1 / F_SIGNAL:
+                raise MeasureError(f"cascode {name} is still off at the end of the run")
+            back = max(back, time[low[-1]] - end)
+    return least_before, least_burst, back
+
+
+def bench_overload(folder):
+    table = read_table(os.path.join(folder, "overload.dat"))
+    time = np.real(column(table, "time"))
+    vout = np.real(column(table, "vout"))
+    burst = read_table(os.path.join(folder, "overload_burst.dat"))
+    start = float(np.real(column(burst, "burst_start"))[-1])
+    end = float(np.real(column(burst, "burst_end"))[-1])
+    if not end > start:
+        raise MeasureError("the burst ends before it starts")
+    cycles = 10
+    before = start - cycles / F_SIGNAL
+    settled, level = window_phasor(time, vout, F_SIGNAL, before, cycles)
+    if abs(settled) == 0:
+        raise MeasureError("no output before the burst")
+    motional, _ = window_phasor(time, column(table, "imot"), F_SIGNAL, before, cycles)
+    reference = level + np.real(settled * np.exp(2j * math.pi * F_SIGNAL * time))
+
+    # one cycle ending 20 us after the burst
+    late = end + 20e-6 - 1 / F_SIGNAL
+    out_late, _ = window_phasor(time, vout, F_SIGNAL, late, 1)
+    motional_late, _ = window_phasor(time, column(table, "imot"), F_SIGNAL, late, 1)
+    during = (time >= start) & (time <= end)
+    cascodes = read_table(os.path.join(folder, "overload_cascodes.dat"))
+    least_before, least_burst, back = cascode_recovery(cascodes, before, start, end)
+    return {
+        "out_amp_v": abs(settled),
+        "out_peak_burst_v": float(np.max(np.abs(vout[during]))),
+        "vin_peak_burst_mv": float(np.max(np.abs(np.real(column(table, "vin"))[during]))) * 1e3,
+        "recovery_us": recovery_time(time, vout, reference, abs(settled), end) * 1e6,
+        "amp_err_20us_pct": 100 * (abs(out_late) / abs(settled) - 1),
+        "imot_err_20us_pct": 100 * (abs(motional_late) / abs(motional) - 1),
+        "cascode_least_before_ua": least_before * 1e6,
+        "cascode_least_burst_ua": least_burst * 1e6,
+        "cascode_back_us": back * 1e6,
+    }
+
+
+# BLOCK BENCHES
+# A block bench holds part of the channel, so it writes only the guards that apply to it.
+
+BLOCK_GUARDS = {
+    "bias": (),
+    "tail_margin": (),
+    "ina": ("vmid",),
+    "vmid": ("vmid",),
+}
+
+
+def block_guards(table, applies):
+    values = {"iref_ua": float(np.mean(np.real(column(table, "guard_iref")))) * 1e6}
+    if "vmid" in applies:
+        vdd = float(np.mean(np.real(column(table, "guard_vdd"))))
+        vmid = float(np.mean(np.real(column(table, "guard_vmid"))))
+        values["vmid_err_mv"] = (vmid - vdd / 2) * 1e3
+    return values
+
+
+def block_guard_faults(values):
+    faults = []
+    if not values["iref_ua"] >= IREF_MIN * 1e6:
+        faults.append(f"reference current {values['iref_ua']:.3g} uA below {IREF_MIN * 1e6:g} uA")
+    if "vmid_err_mv" in values and not abs(values["vmid_err_mv"]) <= VOLTAGE_WINDOW * 1e3:
+        faults.append(f"vmid_err_mv {values['vmid_err_mv']:.4g} mV outside +-{VOLTAGE_WINDOW * 1e3:g} mV")
+    return faults
+
+
+def block_run(bench, measure, folder):
+    checks = block_guards(read_table(os.path.join(folder, "guards.dat")), BLOCK_GUARDS[bench])
+    lines = [f"{name} = {value:.6g}" for name, value in checks.items()]
+    faults = block_guard_faults(checks)
+    if faults:
+        return lines + [f"guard: {fault}" for fault in faults], False
+    figures = measure(folder)
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return lines, True
+
+
+def last_value(table, name):
+    return float(np.real(column(table, name))[-1])
+
+
+def bench_tail_margin(folder):
+    table = read_table(os.path.join(folder, "tail.dat"))
+    vds = last_value(table, "tail_vds")
+    vdsat = last_value(table, "tail_vdsat")
+    return {
+        "vin_below_mid_mv": (last_value(table, "vdd_in") / 2 - last_value(table, "vin")) * 1e3,
+        "tail_id_ua": last_value(table, "tail_id") * 1e6,
+        "tail_vds_mv": vds * 1e3,
+        "tail_vdsat_mv": vdsat * 1e3,
+        "tail_margin_mv": (vds - vdsat) * 1e3,
+    }
+
+
+def bench_bias(folder):
+    table = read_table(os.path.join(folder, "bias.dat"))
+    outputs = [last_value(table, f"ib{index}") for index in range(5)]
+    cell = last_value(table, "icell")
+    figures = {f"ib{index}_ua": current * 1e6 for index, current in enumerate(outputs)}
+    figures["icell_ua"] = cell * 1e6
+    figures["icore_ua"] = (cell - sum(outputs)) * 1e6
+    return figures
+
+
+def bench_tia(folder):
+    table = read_table(os.path.join(folder, "tia.dat"))
+    freq = column(table, "frequency")
+    zt = column(table, "zt")
+    value = value_at(freq, zt, F_SIGNAL)
+    return {
+        "zt_kohm": abs(value) / 1e3,
+        "zt_phase_deg": math.degrees(np.angle(value)),
+        "bw_mhz": bandwidth(freq, zt) / 1e6,
+    }
+
+
+def bench_ina(folder):
+    table = read_table(os.path.join(folder, "ina.dat"))
+    freq = column(table, "frequency")
+    vdiff = column(table, "vdiff")
+    if np.any(np.abs(vdiff) == 0):
+        raise MeasureError("no differential input")
+    gain = column(table, "vout") / vdiff
+    value = value_at(freq, gain, F_SIGNAL)
+    return {
+        "gain": abs(value),
+        "gain_err_pct": 100 * (abs(value) / INA_GAIN - 1),
+        "gain_phase_deg": math.degrees(np.angle(value)),
+        "bw_mhz": bandwidth(freq, gain) / 1e6,
+    }
+
+
+def bench_vmid(folder):
+    guard = read_table(os.path.join(folder, "guards.dat"))
+    vdd = last_value(guard, "guard_vdd")
+    error = last_value(guard, "guard_vmid") - vdd / 2
+    table = read_table(os.path.join(folder, "vmid.dat"))
+    freq = np.real(column(table, "frequency"))
+    zout = np.abs(column(table, "zout"))
+    peak = int(np.argmax(zout))
+    return {
+        "vmid_err_pct": 100 * error / (vdd / 2),
+        "zout_100k_ohm": abs(value_at(freq, column(table, "zout"), F_SIGNAL)),
+        "zout_peak_ohm": float(zout[peak]),
+        "zout_peak_mhz": float(freq[peak]) / 1e6,
+    }
+
+
+OPAMP_NAMES = {
+    "xtia.xamp": "a0",
+    "xina.xa1": "a1",
+    "xina.xa2": "a2",
+    "xina.xa3": "a3",
+    "xvmid.xbuf": "a4",
+}
+
+
+def read_margins(path):
+    """Rows of op-amp path, device, vds, vdsat and id, as the margins bench echoes them."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing data file {path}")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 5:
+                raise MeasureError(f"unparsed line in {path}: {line.strip()}")
+            try:
+                vds, vdsat, current = (float(word) for word in words[2:])
+            except ValueError:
+                raise MeasureError(f"unparsed number in {path}: {line.strip()}") from None
+            if not all(math.isfinite(value) for value in (vds, vdsat, current)):
+                raise MeasureError(f"{path} holds a value that is not finite")
+            rows.append((words[0], words[1].split(".")[0], vds, vdsat))
+    if not rows:
+        raise MeasureError(f"no devices in {path}")
+    return rows
+
+
+def bench_margins(folder):
+    least = {}
+    for amp, _, vds, vdsat in read_margins(os.path.join(folder, "margins.txt")):
+        name = OPAMP_NAMES.get(amp, amp.replace(".", "_"))
+        least[name] = min(least.get(name, math.inf), (abs(vds) - abs(vdsat)) * 1e3)
+    figures = {f"margin_{name}_mv": margin for name, margin in least.items()}
+    figures["margin_mv"] = min(least.values())
+    return figures
+
+
 BENCHES = {
     "ac": (bench_ac, None),
     "func": (bench_func, "tran"),
@@ -309,6 +585,13 @@ BENCHES = {
     "supply": (bench_supply, "end"),
     "startup": (bench_startup, "end"),
     "loops": (bench_loops, None),
+    "overload": (bench_overload, "tran"),
+    "tail_margin": (bench_tail_margin, "block"),
+    "bias": (bench_bias, "block"),
+    "tia": (bench_tia, None),
+    "ina": (bench_ina, "block"),
+    "vmid": (bench_vmid, "block"),
+    "margins": (bench_margins, None),
 }
 
 
@@ -327,6 +610,8 @@ def run(bench, folder):
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
     measure, mode = BENCHES[bench]
+    if mode == "block":
+        return block_run(bench, measure, folder)
     checks = guard_values(folder, mode)
     lines = [f"{name} = {value:.6g}" for name, value in checks.items()]
     faults = guard_faults(checks)

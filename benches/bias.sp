@@ -1,0 +1,34 @@
+bias block bench: every output into an op-amp's IB pin, output currents and the cell's own current
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vcell vdd vdd_bias 0    $ ammeter in the bias cell's supply
+
+* BIAS
+xbias vdd_bias 0 ib0 ib1 ib2 ib3 ib4 bias
+cw_ib0 ib0 0 20f    $ wire
+cw_ib1 ib1 0 20f    $ wire
+cw_ib2 ib2 0 20f    $ wire
+cw_ib3 ib3 0 20f    $ wire
+cw_ib4 ib4 0 20f    $ wire
+
+* LOADS, ONE OP-AMP ON EACH OUTPUT, AS FOLLOWERS AT VDD/2
+vmid mid 0 {vdd/2}
+xa0 vdd 0 mid out0 out0 ib0 opamp
+xa1 vdd 0 mid out1 out1 ib1 opamp
+xa2 vdd 0 mid out2 out2 ib2 opamp
+xa3 vdd 0 mid out3 out3 ib3 opamp
+xa4 vdd 0 mid out4 out4 ib4 opamp
+
+.control
+op
+let ib0 = @m.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib1 = @m.xbias.xmout1.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib2 = @m.xbias.xmout2.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib3 = @m.xbias.xmout3.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib4 = @m.xbias.xmout4.msky130_fd_pr__pfet_01v8_lvt[id]
+let icell = i(vcell)
+wrdata bias.dat ib0 ib1 ib2 ib3 ib4 icell
+let guard_iref = ib0
+wrdata guards.dat guard_iref
+.endc
+.end

@@ -1,0 +1,29 @@
+VMID block bench: V(VMID) - VDD/2 and the buffer's output impedance with the next stage's 10 pF
+.include $ROOT/cells/vmid.spice
+
+* BUFFER WITH ITS DIVIDER AND BIAS
+.subckt vmid_block VDD VSS VMID
+xbias VDD VSS VSS VSS VSS VSS IB4 bias    $ IB0 to IB3 feed A0 to A3, absent here
+xvmid VDD VSS VMID IB4 vmid
+cw_vmid VMID VSS 80f    $ wire
+cw_ib4 IB4 VSS 20f      $ wire
+.ends vmid_block
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+xdut vdd 0 vmid vmid_block
+cnext vmid 0 10p
+itest 0 vmid dc 0 ac 1    $ AC current into the VMID pin
+.nodeset v(vmid)={vdd/2}
+
+.control
+op
+let guard_iref = @m.xdut.xbias.xmout4.msky130_fd_pr__pfet_01v8_lvt[id]
+let guard_vdd = v(vdd)
+let guard_vmid = v(vmid)
+wrdata guards.dat guard_iref guard_vdd guard_vmid
+ac dec 40 1k 100meg
+let zout = v(vmid)
+wrdata vmid.dat zout
+.endc
+.end

@@ -1,0 +1,228 @@
+# Crossings, overload and mismatch at the extremes
+
+The channel is signed off at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). We also run it where
+process, supply, temperature and the passive corners cross in other ways, overload it, and
+take its mismatch to the two extremes. These runs sit outside CI in benches/crossings.toml,
+a configuration of its own that `signoff sim` reads, with the corners below. It does not
+include the locked limits, so the locked corners are repeated in it for the overload and
+mismatch runs.
+
+| corner | process | VDD | temperature | res and cap |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | nominal |
+| ss_cold_rc_nominal | ss | 1.62 V | -40 C | nominal |
+| ff_hot_vdd_low | ff | 1.62 V | 125 C | nominal |
+| ff_hot_rc_high | ff | 1.62 V | 125 C | high |
+| ss_cold_rc_low | ss | 1.62 V | -40 C | low |
+| tt_vdd_low | tt | 1.62 V | 27 C | nominal |
+| tt_vdd_high | tt | 1.98 V | 27 C | nominal |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 125 C | low |
+
+The kit refuses a tt corner with res or cap keys, so the supply crossings at tt keep
+nominal passives. Every figure in this note comes from the schematic, since no block is
+drawn yet.
+
+## Crossings
+
+`make crossings` runs every block bench, the op-amp's open-loop bench, the margins bench
+and the channel's ac, func and loops benches at tt and the six crossings. It runs
+`signoff sim -j 2 benches/crossings.toml bias tia ina vmid tail_margin opamp margins ac func loops --corner tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,tt_vdd_low,tt_vdd_high`
+and every figure below comes from that run on the schematic. The configuration holds the
+specification's limits on the channel's figures as rows, so signoff's row lines report a
+miss as a miss. Block figures are held by hand to the Budgets section of tatami-readout
+architecture.
+
+The block benches are plain decks, each with the block, its bias cell and its next stage.
+They print the guards that apply to them and are voided as the channel benches are. The
+tia bench holds all three, ina and vmid the reference current and V(VMID) - VDD/2, and
+bias and tail_margin the reference current alone. The opamp and margins benches are used
+as they stand.
+
+| bench | contents | figures |
+|---|---|---|
+| bias | bias cell, one op-amp's IB pin on each output | ib0_ua to ib4_ua, icell_ua (the cell's whole draw), icore_ua (less the outputs) |
+| tia | TIA, bias, VMID buffer, resonator at IIN, A1's input as a follower | zt_kohm, zt_phase_deg, bw_mhz |
+| ina | INA, bias, VMID buffer, inputs through 1 kohm, 10 pF on OUT | gain, gain_err_pct, bw_mhz |
+| vmid | VMID buffer, divider, bias, 10 pF on VMID | vmid_err_pct, zout_100k_ohm, zout_peak_ohm, zout_peak_mhz |
+| tail_margin | bias and one op-amp as a follower, input at VDD/2 - 0.1 V | tail_vds_mv, tail_vdsat_mv, tail_margin_mv |
+| opamp | op-amp open loop into 10 kohm and 10 pF | a0_db, gbw_mhz, pm_deg |
+| margins | the channel, every MOSFET of the five op-amps | margin_a0_mv to margin_a4_mv, margin_mv |
+
+### Channel
+
+| corner | zt_kohm (75 to 125) | bw_mhz (>= 1) | func zt_kohm | out_peak_v | pm_tia | pm_ina_a1, a2 | pm_ina_a3 | pm_vmid (>= 55) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 99.8 | 1.94 | 99.9 | 0.398 | 106.8 | 65.7 | 93.5 | 73.3 |
+| ss_cold_rc_nominal | 96.3 | 1.86 | 96.4 | 0.384 | 102.7 | 67.4 | 93.7 | 67.5 |
+| ff_hot_vdd_low | 106.5 | 1.83 | 106.5 | 0.425 | 107.7 | 66.2 | 93.7 | 74.9 |
+| ff_hot_rc_high | 121.0 | 1.30 | 121.1 | 0.483 | 110.4 | 69.8 | 101.0 | 77.2 |
+| ss_cold_rc_low | 82.3 | 2.72 | 82.3 | 0.328 | 99.5 | 63.8 | 86.9 | 65.6 |
+| tt_vdd_low | 99.8 | 1.89 | 99.9 | 0.398 | 105.9 | 66.5 | 93.9 | 71.7 |
+| tt_vdd_high | 99.8 | 1.99 | 99.9 | 0.398 | 107.2 | 64.9 | 92.7 | 74.5 |
+
+Every row of the specification is met at every crossing. The crossing ff_hot_rc_high (ff,
+1.62 V, 125 C, res and cap high) is harder than any locked corner for two figures. For
+comparison, the locked extremes were run at -40, 27 and 125 C with
+`signoff sim -j 2 benches/crossings.toml ac --corner ss_cold,ff_hot --at temp=-40,27,125`
+(schematic), which gives 119.2 kohm at ss_cold and 125 C and 1.35 MHz at ss_cold and
+-40 C as the worst. At ff_hot_rc_high the transimpedance of 121.0 kohm leaves 3.2% to the
+125 kohm limit, and the bandwidth is 1.30 MHz. The high resistors raise Rf and the high
+capacitors raise Cf and Cc, while the bias current falls with the high resistors, so
+every pole of the path moves down at once. Both bandwidths are below the 1.64 MHz that
+the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.483 V peak at
+ff_hot_rc_high, which leaves VMID - 0.483 V = 0.327 V against the 0.2 V floor before
+offset. The smallest phase margins are at ss_cold_rc_low, where the bias current is
+highest and the capacitors are low, and all are above the 60 deg goal.
+
+### Blocks
+
+| corner | ib0 (uA) | ib4 (uA) | icell (uA) | TIA zt (kohm) | TIA bw (MHz, >= 4) | INA gain error (%, 0.5) | INA bw (MHz) | VMID error (%) | VMID zout at 100 kHz (ohm) | VMID zout peak (ohm at MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.14 | 5.07 | 55.8 | 10.00 | 4.99 | -0.17 | 2.12 | 0.001 | 10.1 | 713 at 20.0 |
+| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 5.14 | -0.20 | 1.99 | 0.002 | 12.2 | 862 at 15.8 |
+| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 4.67 | -0.20 | 2.01 | 0.000 | 11.0 | 715 at 18.8 |
+| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 3.55 | -0.32 | 1.41 | 0.001 | 19.3 | 883 at 15.0 |
+| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 7.03 | -0.14 | 2.95 | 0.002 | 6.6 | 687 at 21.1 |
+| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 4.98 | -0.19 | 2.05 | 0.002 | 11.0 | 761 at 17.8 |
+| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 5.00 | -0.16 | 2.19 | 0.000 | 9.4 | 672 at 21.1 |
+
+The four outputs for A0 to A3 carry the same current to four digits, so only ib0 is
+listed. The bias cell draws 55.8 uA at tt against its 70 uA, and 68.3 uA at
+ff_hot_vdd_low and 125 C, where the datasheet gives it. The INA bandwidth is that of the
+input stage and the difference stage in cascade. The budgets of 2.4 MHz and 4 MHz for the
+two stages give 1.9 MHz in cascade, which every corner except ff_hot_rc_high meets. The
+VMID buffer's output impedance peaks near 15 MHz to 21 MHz with the next stage's 10 pF,
+and its loop keeps 65.6 deg or more in the loops bench.
+
+| corner | a0_db (>= 80) | gbw_mhz (>= 12) | pm_deg | least margin (mV, >= 50) | where |
+|---|---|---|---|---|---|
+| tt | 87.0 | 40.7 | 63.1 | 86.4 | A4 mir_n |
+| ss_cold_rc_nominal | 85.2 | 32.2 | 67.0 | 71.7 | A0 to A3 fold_p |
+| ff_hot_vdd_low | 84.3 | 40.3 | 63.2 | 101.5 | A4 mir_n |
+| ff_hot_rc_high | 83.3 | 30.7 | 68.3 | 90.1 | A4 mir_n |
+| ss_cold_rc_low | 86.6 | 43.1 | 62.6 | 69.9 | A0 to A3 fold_p |
+| tt_vdd_low | 85.5 | 37.1 | 64.8 | 88.8 | A4 mir_n |
+| tt_vdd_high | 88.2 | 44.0 | 61.6 | 84.4 | A4 mir_n |
+
+The least margin is taken over every MOSFET of the five op-amps at the operating point
+with no signal. The device that sets it was read from the bench's margins.txt.
+
+## Tail margin
+
+The tail device must stay 100 mV above its Vdsat with the op-amp's inputs at
+VMID - 0.1 V, the lowest input of the channel, at ss, 1.62 V and -40 C. The tail_margin
+bench holds one op-amp as a follower with its input at VDD/2 - 0.1 V and reads vds and
+vdsat of the tail from the schematic's device probes. `make overload` runs it at the two
+extremes and `make crossings` at the rest (schematic).
+
+| corner | tail current (uA) | vds (mV) | vdsat (mV) | margin (mV, >= 100) | status |
+|---|---|---|---|---|---|
+| ss_cold | 47.7 | 184.4 | 52.5 | 132.0 | met |
+| ff_hot | 143.6 | 451.6 | 116.1 | 335.5 | met |
+| tt | 78.0 | 315.2 | 75.2 | 240.0 | met |
+| ss_cold_rc_nominal | 59.5 | 178.0 | 56.0 | 122.0 | met |
+| ff_hot_vdd_low | 96.2 | 312.1 | 102.2 | 209.9 | met |
+| ff_hot_rc_high | 74.5 | 323.9 | 94.5 | 229.4 | met |
+| ss_cold_rc_low | 79.3 | 169.4 | 61.2 | 108.2 | met |
+| tt_vdd_low | 75.1 | 237.7 | 74.7 | 163.0 | met |
+| tt_vdd_high | 80.6 | 393.2 | 75.7 | 317.5 | met |
+
+The margin is smallest at ss_cold_rc_low, where the low resistors raise the tail current
+by two thirds over ss_cold at the same supply and temperature. It holds there by 8 mV.
+
+## Mismatch at the extremes
+
+The offset and drift rows are judged at tt. For the datasheet's minimum and maximum,
+`make mismatch` runs both benches with 30 fixed-seed samples at ss_cold and at ff_hot,
+one corner a run. signoff sim draws mismatch only for rows that carry samples, so
+benches/crossings.toml holds offset and drift rows with 30 samples and the 3 sigma
+statistic. Each row line then gives mean - 3 sigma and mean + 3 sigma, and the larger in
+magnitude is |mean| + 3 sigma. The runs are
+`signoff sim -j 2 benches/crossings.toml offset drift --corner ss_cold --samples 30` and the
+same with `--corner ff_hot` (schematic).
+
+| figure | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | \|mean\| + 3 sigma | limit | status |
+|---|---|---|---|---|---|---|---|---|
+| offset at the INA input | ss_cold | 0.28 mV | 0.88 mV | -2.35 mV | 2.92 mV | 2.92 mV | 15 mV | met |
+| offset at the INA input | ff_hot | 0.29 mV | 0.84 mV | -2.22 mV | 2.79 mV | 2.79 mV | 15 mV | met |
+| drift at the TIA output | ss_cold | 0.01 uV/C | 0.23 uV/C | -0.69 uV/C | 0.71 uV/C | 0.71 uV/C | 20 uV/C | met |
+| drift at the TIA output | ff_hot | 0.04 uV/C | 0.40 uV/C | -1.16 uV/C | 1.23 uV/C | 1.23 uV/C | 20 uV/C | met |
+
+The drift bench sets its own temperatures (-40 C and 125 C), so at each corner it holds the
+corner's process, supply and passives across the whole range.
+
+## Overload
+
+The overload bench (benches/overload.sp) is the func bench's channel and resonator, with
+4 uA peak of motional current at f0 and Q = 50, and REF from the antiphase drive. After
+1 ms of settling, a second source beside the resonator adds 36 uA peak at 100 kHz into IIN
+for 20 us, in phase with the motional current, so IIN carries 40 uA peak. The source has
+1 Mohm (returned to VMID, so that it draws no DC current) in parallel with 2 pF. The
+burst does not pass through the motional branch, which at Q = 50 would let it decay over
+159 us. Note that IIN then sees 4.5 pF in all, more than the 3 pF of the interface.
+
+OUT must come back within 1% of its settled amplitude within 20 us of the burst's end.
+We take the settled amplitude and its sinusoid from the ten cycles before the burst. The
+recovery time runs from the burst's end to the last sample of OUT that lies more than 1%
+of that amplitude away from the sinusoid. The amplitude error is taken over the cycle that
+ends 20 us after the burst. The motional current's own change over the same cycle is
+printed beside it, because the resonator is still settling by about 0.1% there.
+
+The bench also reads the currents of the eight folding cascodes (casp_p and casp_n of A0
+to A3). It prints the least of them over the ten cycles before the burst, the least
+during the burst, and the time after the burst's end until every cascode carries at least
+half of its own least current from before.
+
+Run with `make overload`, which runs
+`signoff sim -j 2 benches/crossings.toml overload tail_margin --corner ss_cold,ff_hot`
+(schematic).
+
+| corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak in the burst | recovery | amplitude error 20 us after | motional current change | status |
+|---|---|---|---|---|---|---|---|
+| ss_cold, -40 C | 0.436 V | 0.793 V | 4.03 mV | 1.04 us | +0.09% | +0.09% | met |
+| ff_hot, 125 C | 0.363 V | 0.969 V | 1.42 mV | 0.15 us | +0.11% | +0.11% | met |
+
+| corner | least cascode current before | least in the burst | cascodes back after |
+|---|---|---|---|
+| ss_cold, -40 C | 3.85 uA | 0 | 1.04 us |
+| ff_hot, 125 C | 17.1 uA | 0 | within the burst |
+
+The same bench was run once at tt and three crossings with
+`signoff sim -j 2 benches/crossings.toml overload --corner ff_hot_rc_high,ss_cold_rc_low,ff_hot_vdd_low,tt`
+(schematic). It is not part of `make overload`.
+
+| corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak | recovery | amplitude error 20 us after | least cascode current before | cascodes back after | status |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.398 V | 0.892 V | 2.91 mV | 0.93 us | +0.10% | 8.32 uA | 0.47 us | met |
+| ff_hot_rc_high | 0.482 V | 0.798 V | 4.43 mV | 0.73 us | +0.10% | 7.57 uA | 0.53 us | met |
+| ss_cold_rc_low | 0.328 V | 0.801 V | 2.52 mV | 0.45 us | +0.09% | 7.24 uA | 0.30 us | met |
+| ff_hot_vdd_low | 0.424 V | 0.793 V | 2.72 mV | 0.34 us | +0.10% | 10.2 uA | 0.23 us | met |
+
+OUT clips at every corner during the burst, while the TIA's summing node stays within
+5 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
+20 us after the burst equals the resonator's own settling, so the channel adds no error
+that the run resolves.
+
+Every folding cascode cuts off during the burst, as expected where the folding source
+carries less than the tail current, and all are back within 1.04 us. On these figures
+the op-amp's folding current as it stands is enough for recovery at every corner run,
+with at least 18 us to spare. Note that at ss_cold the cascodes carry only 3.85 uA at
+their least with the 4 uA signal, against 8.32 uA at tt, which is the thinnest margin that
+the folding current leaves.
+
+## Misses
+
+No row of the specification is missed at any crossing, in overload or in mismatch at the
+extremes. The following figures miss a budget in the Budgets section of tatami-readout
+architecture, on the schematic. The first three are at ff_hot_rc_high (ff, 1.62 V, 125 C,
+res and cap high).
+
+- TIA closed-loop bandwidth 3.55 MHz against the budget's 4 MHz (tia bench).
+- INA bandwidth 1.41 MHz against the 1.9 MHz that the two stage budgets give in cascade
+  (ina bench).
+- Channel bandwidth 1.30 MHz against the 1.64 MHz that the bandwidth budget expects at
+  its worst (ac bench). The specification's 1 MHz is met.
+- Channel bandwidth 1.35 MHz at the locked corner ss_cold and -40 C, against the same
+  1.64 MHz (ac bench).
