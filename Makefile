@@ -1,23 +1,66 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
 TYPICAL := ac func offset noise loops startup supply cmrr drift
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,tt_vdd_low,tt_vdd_high
+CROSSING_BENCHES := bias tia ina vmid tail_margin opamp margins ac func loops
 
-.PHONY: test typical signoff validate clean
+LAYOUTS := opamp ina_res bias
 
-test: validate
+.PHONY: test typical signoff validate clean crossings overload mismatch deps layout plots
+
+# SET-UP
+# pip runs once a clone, then only when this file changes
+build/deps.stamp: Makefile
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy pytest
+	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+		$(PYTHON_EXE) -m pip install -q --disable-pip-version-check --root-user-action=ignore klayout
+	mkdir -p build && touch $@
+
+deps: build/deps.stamp
+
+# LAYOUT
+build/gds/%.gds: layout/%.py build/deps.stamp
+	$(PYTHON_EXE) layout/$*.py
+
+# the bias cell is drawn with the op-amp script's rows and taps
+build/gds/bias.gds: layout/opamp.py
+
+# LVS takes a res_high_po head under rpm as contacted with or without its licon, so heads are counted here
+layout: $(LAYOUTS:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/heads.py $^
+
+plots: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
+
+test: deps validate
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 validate:
-	signoff validate $(CONFIG)
-	signoff validate signoff/channel.limits.toml
+	for config in signoff/*.toml benches/crossings.toml; do signoff validate $$config || exit 1; done
 
-typical:
+typical: deps layout
 	@status=0; for bench in $(TYPICAL); do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; exit $$status
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+crossings:
+	signoff sim -j 2 $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
+
+overload:
+	signoff sim -j 2 $(CROSSINGS) overload tail_margin --corner ss_cold,ff_hot
+
+# one corner a run, so that each row line gives that corner's |mean| + 3 sigma and its range
+mismatch:
+	signoff sim -j 2 $(CROSSINGS) offset drift --corner ss_cold --samples 30
+	signoff sim -j 2 $(CROSSINGS) offset drift --corner ff_hot --samples 30
 
 clean:
 	rm -rf build

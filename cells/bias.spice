@@ -21,8 +21,4 @@ XMOUT1 IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7
 XMOUT2 IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ four units, 10 uA
 XMOUT3 IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ four units, 10 uA
 XMOUT4 IB4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units, 5 uA
-
-* WIRE LOADS
-Cw_pbias pbias VSS 20f   $ wire, to the five outputs
-Cw_nbias nbias VSS 5f    $ wire
 .ends

@@ -109,7 +109,7 @@ class Sheet:
 
 
 # FINGERS
-def plan(slots):
+def plan(slots, devices=MOS):
     """Turn a row's gates (device names, or ("dummy", gate net)) into fingers with left and
     right diffusion nets, so that neighbours share a stripe wherever their nets allow."""
     fingers = []
@@ -117,7 +117,7 @@ def plan(slots):
         if isinstance(slot, tuple):
             fingers.append({"gate": slot[1], "dummy": True})
             continue
-        drain, gate, source, _, model, width, length, count = MOS[slot]
+        drain, gate, source, _, model, width, length, count = devices[slot]
         fingers.append({"gate": gate, "nets": (source, drain), "w": width / count, "l": length,
                         "model": model, "dummy": False})
     real = [finger for finger in fingers if not finger["dummy"]]
@@ -166,17 +166,17 @@ def gaps(groups):
     return spaces
 
 
-def row_width(slots):
-    groups = islands(plan(slots))
+def row_width(slots, devices=MOS):
+    groups = islands(plan(slots, devices))
     return sum(gaps(groups)) + sum(SD * (len(g) + 1) + sum(f["l"] for f in g) for g in groups)
 
 
-def draw_row(sheet, x, y, slots, strap=True, light=()):
+def draw_row(sheet, x, y, slots, strap=True, light=(), devices=MOS):
     """Fingers with their gate edge at y, gate contacts below and source/drain stripes above.
     Without strap a stripe is li alone over the finger and met1 starts at its far end, and
     the stripes of the nets in light are contacted over their last um only.
     Returns the stripes and gate stubs as (net, x, y of the met1 end) and the tallest finger."""
-    fingers = plan(slots)
+    fingers = plan(slots, devices)
     stripes, gates = [], []
     left = x
     tallest = 0
@@ -265,8 +265,9 @@ class Stack:
     """Rows and tap strips placed bottom to top, each row with its gate tracks below it
     and its source/drain tracks above it."""
 
-    def __init__(self, sheet, x, order):
+    def __init__(self, sheet, x, order, devices=MOS):
         self.sheet = sheet
+        self.devices = devices
         self.x = x
         self.y = 0.0
         self.order = order
@@ -285,19 +286,19 @@ class Stack:
 
     def row(self, slots, strap=True, light=()):
         x = self.x
-        fingers = plan(slots)
+        fingers = plan(slots, self.devices)
         gate_nets = sorted({f["gate"] for f in fingers}, key=self.order.index)
         first = self.y + 0.3
         gate_tracks = {net: first + PITCH * index for index, net in enumerate(gate_nets)}
         y = first + PITCH * (len(gate_nets) - 1) + 0.95
-        stripes, gates, tallest = draw_row(self.sheet, x, y, slots, strap, light)
+        stripes, gates, tallest = draw_row(self.sheet, x, y, slots, strap, light, self.devices)
         stripe_nets = sorted({net for net, _, _ in stripes}, key=self.order.index)
         first = y + tallest + 0.55
         stripe_tracks = {net: first + PITCH * index for index, net in enumerate(stripe_nets)}
         channel(self.sheet, gates, gate_tracks, -1)
         channel(self.sheet, stripes, stripe_tracks, +1)
         self.y = first + PITCH * (len(stripe_nets) - 1) + 0.3
-        self.right = max(self.right, x + row_width(slots))
+        self.right = max(self.right, x + row_width(slots, self.devices))
         return y
 
     def ring(self, start, end):
@@ -386,22 +387,22 @@ def read_netlist(path):
     return devices, resistors, caps
 
 
-def check_netlist(path=NETLIST):
+def check_netlist(path=NETLIST, mos_table=MOS, res_table=RES, cap_table=CAPS):
     devices, resistors, caps = read_netlist(path)
-    table = {name: entry[:7] for name, entry in MOS.items()}
+    table = {name: entry[:7] for name, entry in mos_table.items()}
     problems = []
     for name in sorted(set(devices) | set(table)):
         if devices.get(name) != table.get(name):
             problems.append("%s: netlist %s, table %s" % (name, devices.get(name), table.get(name)))
-    if resistors != RES:
-        problems.append("resistors: netlist %s, table %s" % (resistors, RES))
-    if caps != CAPS:
-        problems.append("capacitors: netlist %s, table %s" % (sorted(caps), sorted(CAPS)))
-    for name, entry in MOS.items():
+    if resistors != res_table:
+        problems.append("resistors: netlist %s, table %s" % (resistors, res_table))
+    if caps != cap_table:
+        problems.append("capacitors: netlist %s, table %s" % (sorted(caps), sorted(cap_table)))
+    for name, entry in mos_table.items():
         if abs(entry[5] / entry[7] - round(entry[5] / entry[7] / GRID) * GRID) > 1e-9:
             problems.append("%s: finger width %g is off the grid" % (name, entry[5] / entry[7]))
     if problems:
-        sys.exit("layout/opamp.py: the device table differs from %s\n  %s" % (path, "\n  ".join(problems)))
+        sys.exit("%s: the device table differs from %s\n  %s" % (sys.argv[0], path, "\n  ".join(problems)))
 
 
 # ROWS
@@ -428,8 +429,8 @@ def centroid_rows(a, b, dummy=None):
     return interleave(first, a, b, dummy), interleave(second, a, b, dummy)
 
 
-def fingers_of(*names):
-    return [name for name in names for _ in range(MOS[name][7])]
+def fingers_of(*names, devices=MOS):
+    return [name for name in names for _ in range(devices[name][7])]
 
 
 def main(path=GDS):
