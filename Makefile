@@ -8,7 +8,7 @@ CROSSING_BENCHES := bias tia ina vmid tail_margin opamp margins ac func loops
 
 LAYOUTS := opamp ina_res bias
 
-.PHONY: test typical signoff validate clean crossings overload mismatch deps layout plots
+.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots
 
 # SET-UP
 # pip runs once a clone, then only when this file changes
@@ -31,6 +31,16 @@ build/gds/bias.gds: layout/opamp.py
 layout: $(LAYOUTS:%=build/gds/%.gds)
 	$(PYTHON_EXE) layout/heads.py $^
 
+# EXTRACTION
+# The channel simulates the op-amp as Magic extracts it with its parallel fingers merged,
+# because ngspice finds no operating point for the channel with 32 separate input fingers.
+build/merged/opamp.spice: build/gds/opamp.gds cells/opamp.spice layout/merge_fingers.py
+	signoff extract signoff/opamp.toml opamp
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@
+
+extract: build/merged/opamp.spice
+
 plots: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
@@ -40,12 +50,12 @@ test: deps validate
 validate:
 	for config in signoff/*.toml benches/crossings.toml; do signoff validate $$config || exit 1; done
 
-typical: deps layout
+typical: deps layout extract
 	@status=0; for bench in $(TYPICAL); do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; exit $$status
 
-signoff: layout
+signoff: layout extract
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \

@@ -33,10 +33,11 @@ Xout_p OUT pbias VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=2.5 nf=22 ad=12.76 as=13
 * COMPENSATION
 * Rz is well above 1/gm of out_n on purpose. Its left-half-plane zero
 * near 7 MHz gives back the phase of the mirror doublet and of the 10 pF loads.
-Xnull stage1 comp VSS sky130_fd_pr__res_high_po w=1 l=11 $ about 3.7 kohm
-Xmiller1 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 7.4 pF in five plates
+Xnull stage1 comp VSS sky130_fd_pr__res_high_po w=1 l=9 $ about 3 kohm
+Xmiller1 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 8.9 pF in six plates
 Xmiller2 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 Xmiller3 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 Xmiller4 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 Xmiller5 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+Xmiller6 comp OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 .ends

@@ -41,8 +41,8 @@ MOS = {
     "out_n":       ("OUT", "stage1", "VSS", "VSS", "nfet_01v8", 40, 0.5, 4),
     "out_p":       ("OUT", "pbias", "VDD", "VDD", "pfet_01v8", 88, 2.5, 22),
 }
-RES = {"null": ("stage1", "comp", "VSS", 1, 11)}  # plus, minus, body, w, l
-CAPS = {"miller%d" % n: ("comp", "OUT", 27, 27) for n in range(1, 6)}  # top, bottom, w, l
+RES = {"null": ("stage1", "comp", "VSS", 1, 9)}  # plus, minus, body, w, l
+CAPS = {"miller%d" % n: ("comp", "OUT", 27, 27) for n in range(1, 7)}  # top, bottom, w, l
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IB")
 
