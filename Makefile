@@ -35,7 +35,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 # The channel simulates the op-amp as Magic extracts it with its parallel fingers merged,
 # because ngspice finds no operating point for the channel with 32 separate input fingers.
 build/merged/opamp.spice: build/gds/opamp.gds cells/opamp.spice layout/merge_fingers.py
-	signoff extract signoff/opamp.toml opamp
+	signoff extract layout/extract.toml opamp
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@
 

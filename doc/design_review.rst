@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading the specification, the plan
-and the kit's models, with hand calculation and no simulation. Each finding below has its
+and the kit's models, with hand calculation and no simulation. The first schematic was then
+reviewed by running it. Each finding below has its
 failing case, severity, fix and the bench, row or run that now covers it. Figures quoted
 as covered come from ``signoff run signoff/channel.toml`` on the schematic, 2026-12-24.
 
@@ -134,3 +135,43 @@ Second review
        60 deg with and without it
      - every bench's fixture; pm_vmid is the smaller of both cases (65.0 deg worst, tt
        -40 C) and its 60 deg goal
+
+Review of the first schematic
+-----------------------------
+
+The first schematic was read as a netlist and run at the corners and crossings. Findings 14
+to 16 are repaired in the circuit. Their figures come from the runs named in each row, on the
+schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - The op-amp's NMOS cascodes go into triode when hot
+     - ff, 1.98 V, 125 C: the 1/8 um ncas diode sits at 1.55 V and casn_p has 185 mV less
+       than its Vdsat; ss, 1.62 V, 125 C, res high: the diode's current source in triode
+     - minor
+     - mirror 14/5 um, cascodes 20/0.5 um, ncas diode 1.4/5 um with the mirror's length;
+       Rz 3 kohm and six Miller plates to keep the loops at 60 deg on the drawn op-amp
+     - the margins bench in ``make crossings`` and at the locked corners (every MOSFET of
+       the five op-amps, 69.9 mV or more, doc/crossings.md); the phase-margin rows and their 60 deg goals
+   * - 15
+     - The reference starts late when cold
+     - 1 ms ramp: half the reference current only at 1.46 V at -40 C, at every process corner
+     - serious
+     - start-up kick device pfet_01v8_lvt 0.42/20 um
+     - the startup bench prints fire_v, and the project's row startup_supply holds it at
+       1.35 V or less at -40, 27 and 125 C (1.22 V worst, ss_cold -40 C)
+   * - 16
+     - The folding current is below the tail current
+     - 53 uA a folding source against an 88 uA tail at tt, so a cascode cuts off in slew
+     - minor
+     - none needed: OUT recovers from a 40 uA burst within 1 us
+     - ``make overload`` at ss_cold -40 C and ff_hot 125 C, recorded in doc/crossings.md

@@ -29,6 +29,81 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
 - **Fix:** none yet. The specification bounds supply current at tt only, where the
   channel draws 1.06 mA against 1.4 mA. The budget miss is listed in signoff/pending.
 
+### NMOS cascode in triode when hot
+- **Failed:** the mirror's cascodes took their gate from a 1/8 um diode fed with about 5 uA. At ff,
+  1.98 V and 125 C that diode sat at 1.55 V and casn_p had 185 mV less than its Vdsat across it, so
+  the mirror ran without its cascode. At ff, 1.62 V, 125 C the diode's own source was in triode.
+- **Cause:** the diode's overdrive grew with the current far faster than the mirror needed, and
+  the 7/10 um mirror itself needed 0.53 V of Vdsat at ff_hot, 125 C. Mirror and cascode then wanted
+  0.84 V with 50 mV each to spare, while the output device's gate holds stage1 near 0.70 V.
+- **Tried first:** shorter diodes (1/2 um and 1/1 um). The cascodes came back but the mirror went
+  into triode at every hot corner (-57 mV and -212 mV at ff_hot, 125 C), because no single diode
+  fits a window that narrow. A second try put a triode device under the diode as a Vds generator,
+  which biases well but leaves that device below its own Vdsat by design. It was dropped.
+- **Fix:** the mirror is 14/5 um (still 70 um2, four times the W/L, 0.27 V of Vdsat at ff_hot,
+  125 C), the cascodes are 20/0.5 um and the ncas diode is 1.4/5 um, with the mirror's length so
+  that its threshold follows the mirror's. The margins bench reads 69.9 mV or more for every MOSFET
+  of all five op-amps over the locked corners at three temperatures and the crossings that
+  doc/crossings.md lists. The mirror now runs near gm/Id 10 against the plan's 8. Its current is a fifth of the
+  input pair's, so its offset share stays under 0.1 mV, and the offset row fell from 3.59 mV to
+  3.29 mV.
+
+### Phase margin lost to the faster mirror
+- **Failed:** with the 14/5 um mirror, the common-mode loop of A1 and A2 fell from 68.0 deg to
+  56.6 deg at tt and to 54.4 deg at ff_hot, 125 C, below the specification's 55 deg. A3 fell to
+  59.2 deg at ff_hot, 125 C.
+- **Cause:** the mirror's pole-zero doublet moved up with its gm. The slow doublet had halved the
+  first stage's transconductance above its pole, and with it gone the loops crossed higher
+  (38 MHz against 30 MHz at tt).
+- **Tried first:** Rz at 20 um made it worse (49.8 deg). Rz at 10 um brought A1 and A2 to 59.3 deg
+  at ff_hot but left A4 at 58.6 deg at ss_cold. A fifth Miller plate alone gave 56.1 deg.
+- **Fix:** Rz is 11 um (3.7 kohm) and the Miller capacitor has five plates (7.4 pF). Every loop
+  held 61.1 deg or more at every corner and temperature on the schematic, and the bandwidth row
+  read 1.35 MHz at ss_cold, -40 C (1.61 MHz before). The drawn op-amp needed more, as the next
+  note says.
+
+### Start-up fired late when cold
+- **Failed:** on the 1 ms ramp the reference reached half its current only at 1.46 V at -40 C, at
+  tt, ss_cold and ff_hot alike (1.21 V at tt, 27 C).
+- **Cause:** the kick device was a pfet_01v8 of 0.42/10 um, and its threshold at -40 C set the
+  firing point. The core follows within a millivolt once kicked, so the core was never the limit.
+- **Fix:** the kick device is a pfet_01v8_lvt of 0.42/20 um. It fires at 1.22 V at ss_cold, -40 C,
+  and the length keeps its current under 0.41 uA once the core runs (ff, 1.98 V, 125 C, res high).
+
+### Phase margin lost again on the drawn op-amp
+- **Failed:** with the op-amp extracted, the common-mode loop of A1 and A2 read 57.0 deg at ff_hot,
+  125 C, against the 60 deg that every loop is designed to. The specification's 55 deg held.
+- **Cause:** the first layout put 87 fF on foldp (met1 over the pair's drain fingers, foldp and
+  foldn trunks side by side), and stage1 picks up wiring too. Removing the extracted capacitors
+  one net at a time put about 0.07 deg on each fF of foldp.
+- **Tried first:** li only over the pair and folding fingers, drains contacted over their last
+  1 um, foldp and foldn trunks apart, source and drain stripes 0.29 um wide. That took foldp to
+  47 fF and gave back 2 deg of the op-amp's own margin, not enough for the loop.
+- **Fix:** Rz is 9 um (3 kohm) and the Miller capacitor has six plates (8.9 pF). The loop reads
+  62.8 deg at ff_hot, 125 C with the op-amp extracted. The price is bandwidth: 1.19 MHz at
+  ss_cold, -40 C on the schematic against the specification's 1 MHz.
+
+### No operating point with the drawn op-amp
+- **Failed:** with the op-amp taken from Magic's extraction, ngspice found no operating point in
+  24 runs of the first sign-off run, stopped part way, in gmin and source stepping alike (ac and
+  func at tt, ss_cold and ff_hot, mostly at -40 C, 15 of 30 offset samples and a cmrr sample). Newton failed even from a start 20 mV off the
+  solution with tolerances ten times looser, and runs took about thirty times as long.
+- **Cause:** Magic writes each finger as a device of its own. The schematic op-amp with its input
+  pair split into 16 or 32 devices fails the same way, while 8 or fewer converge. Removing the
+  dummies, the wiring capacitors or the junction areas changed nothing, nor did rshunt, gmin,
+  gminfactor, itl1, pivoting options or KLU.
+- **Fix:** layout/merge_fingers.py merges parallel fingers of Magic's netlist back into one device
+  each (widths, areas and perimeters summed, every capacitor kept), and the channel's
+  configuration takes that netlist for the op-amp. All 24 failed runs converge with it, and a
+  loops run takes 9 s instead of 4.6 min.
+
+### A resistor head with no contact passes LVS
+- **Failed:** a res_high_po head drawn without its licon passed both DRC decks and LVS.
+- **Cause:** Magic takes the head under rpm as the resistor's terminal whether or not a contact
+  lands on it, so an open unit is seen by nothing in the sign-off.
+- **Fix:** layout/heads.py counts the licon on every head of every drawn cell in `make layout`,
+  and the item is listed in signoff/pending as a tool limit.
+
 ## Benches
 
 ### Resonator parameters did not evaluate
