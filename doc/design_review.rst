@@ -168,10 +168,10 @@ schematic unless the row says extracted.
      - serious
      - start-up kick device pfet_01v8_lvt 0.42/20 um
      - the startup bench prints fire_v, and the project's row startup_supply holds it at
-       1.35 V or less at -40, 27 and 125 C (1.22 V worst, ss_cold -40 C)
+       1.35 V or less at -40, 27 and 125 C (1.23 V worst, ss_cold -40 C)
    * - 16
      - The folding current is below the tail current
      - 53 uA a folding source against an 88 uA tail at tt, so a cascode cuts off in slew
      - minor
-     - none needed: OUT recovers from a 40 uA burst within 1 us
+     - none needed: OUT recovers from a 40 uA burst within 1.5 us
      - ``make overload`` at ss_cold -40 C and ff_hot 125 C, recorded in doc/crossings.md

@@ -25,60 +25,87 @@ biased from one IB pin.
 
 ## Results
 
-Schematic figures from `signoff run signoff/channel.toml` on 2026-12-24, at the corners
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V,
-125 C, res and cap low). Rows with temperatures run every corner at -40, 27 and 125 C.
-Nothing is drawn yet, so no figure comes from an extracted layout.
+Figures from `signoff run signoff/channel.toml` on 2026-12-24, at the corners tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
+cap low). Rows with temperatures run every corner at -40, 27 and 125 C. The drawn core, the
+op-amp (all five instances) and the INA's resistor array, is simulated as extracted. The
+op-amp's extraction comes with its parallel fingers merged, as doc/failures.md explains. The
+bias cell, Rf with Cf and the VMID divider are simulated from their schematics. The offset
+and drift rows therefore run on the extracted core too, which is stricter than the schematic
+that the specification names for them.
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
-| transimpedance | 75 to 125 kohm | 99.9 | 119.2 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| bandwidth | >= 1 MHz | 2.32 | 1.61 | ss_cold -40 C | met |
-| function_typical | 75 to 125 kohm | 99.9 | 99.9 | tt | met |
-| function_corners | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 3.59 | 3.59 | tt | met |
-| cmrr, 20 samples a corner | >= 60 dB | 70.6 | 70.4 | ff_hot | met |
-| noise at 125 C | <= 4 pA/rtHz | 2.43 | 2.54 | ff_hot | met |
+| transimpedance | 75 to 125 kohm | 99.8 | 119.1 / 83.5 | ss_cold 125 C / ff_hot -40 C | met |
+| bandwidth | >= 1 MHz | 1.65 | 1.15 | ss_cold -40 C | met |
+| function_typical | 75 to 125 kohm | 99.8 | 99.8 | tt | met |
+| function_corners | 75 to 125 kohm | 99.8 | 119.1 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
+| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 4.34 | 4.34 | tt | met |
+| cmrr, 20 samples a corner | >= 60 dB | 71.1 | 69.4 | ss_cold | met |
+| noise at 125 C | <= 4 pA/rtHz | 2.50 | 2.60 | ff_hot | met |
 | supply_current | <= 1.4 mA | 1.06 | 1.06 | tt | met |
-| pm_tia | >= 55 deg | 105.7 | 102.1 | ff_hot -40 C | met |
-| pm_ina_a1 | >= 55 deg | 68.0 | 66.9 | ff_hot -40 C | met |
-| pm_ina_a2 | >= 55 deg | 68.0 | 66.9 | ff_hot -40 C | met |
-| pm_ina_a3 | >= 55 deg | 81.1 | 71.1 | ff_hot 125 C | met |
-| pm_vmid | >= 55 deg | 68.0 | 65.0 | tt -40 C | met |
+| pm_tia | >= 55 deg | 105.6 | 101.0 | ff_hot -40 C | met |
+| pm_ina_a1 | >= 55 deg | 69.0 | 62.8 | ff_hot 125 C | met |
+| pm_ina_a2 | >= 55 deg | 69.0 | 62.8 | ff_hot 125 C | met |
+| pm_ina_a3 | >= 55 deg | 98.2 | 89.8 | ff_hot 125 C | met |
+| pm_vmid | >= 55 deg | 73.8 | 69.7 | ff_hot -40 C | met |
 | startup | >= 3 uA | 10.1 | 6.46 | ss_cold -40 C | met |
+| startup_supply (project row) | <= 1.35 V | 0.89 | 1.23 | ss_cold -40 C | met |
 | model_agreement | within 5% | | | | pending, no model yet |
-| drift (stretch), 30 samples | within 20 uV/C | 1.64 | 1.64 | tt | met |
+| drift (stretch), 30 samples | within 20 uV/C | 0.88 | 0.88 | tt | met |
 | thd (stretch, model) | <= -50 dB | | | | pending, no model yet |
 | resonance_error (stretch, model) | reported | | | | pending, no model yet |
 
 The phase-margin rows hold more than one loop. pm_ina_a1 and pm_ina_a2 are the smallest of
 each op-amp probed alone and of A1 and A2 probed together in common and differential mode.
 pm_vmid is the smaller of A4 with and without 10 pF on the VMID pin. The project also holds
-every loop to 60 deg as a goal of its own. Everything still open is listed in
-signoff/pending, which CI prints.
+every loop to 60 deg as a goal of its own. startup_supply is the project's own row: the
+supply at which the reference reaches half its current on a 1 ms ramp. Everything still open
+is listed in signoff/pending, which CI prints.
+
+The drawn cells are each signed off alone, on their extracted netlists at the same three
+corners and temperatures (`signoff run signoff/opamp.toml` and `signoff/ina_res.toml`).
+
+| cell | area | configuration and row | worst |
+|---|---|---|---|
+| opamp | 14335 um^2 (79.3 um x 180.9 um) | opamp.toml, open-loop gain at DC >= 80 dB into 10 kohm and 10 pF | 83.2 dB, ss_cold 125 C |
+| ina_res | 8707 um^2 (84.2 um x 103.1 um) | ina_res.toml, R3/R2 and 1 + 2 R1/Rg within 0.5% | 2.000 and 5.000 |
+| bias | 4730 um^2 (136.7 um x 34.6 um) | opamp.toml, drawn so that the op-amp's bench runs on drawn cells only | |
+
+The bias cell is drawn but the channel still simulates its schematic, because every bench
+reads the reference current through a device probe of the schematic. Layout plots are in
+doc/ (opamp_layout.png, ina_res_layout.png, bias_layout.png). Crossings, overload, the tail's
+margin at the lowest input and mismatch at the extremes are run outside CI and recorded in
+doc/crossings.md.
 
 ## Running it
 
-`make typical` runs the channel's main benches at the typical corner and prints their
-figures. `make test` runs the tests of the project's measurement code. `make signoff`
-runs the whole sign-off, as CI does.
+`make typical` builds the layouts and the extracted op-amp, then runs the channel's main
+benches at the typical corner and prints their figures. `make test` runs the tests of the
+project's own code. Both install what they import (numpy and pytest for Python 3, klayout
+for $PYTHON_EXE) on their first run. `make signoff` runs every configuration in signoff/, as
+CI does. `make crossings`, `make overload` and `make mismatch` are the longer runs outside
+CI, and `make plots` redraws the layout PNGs.
 
 The benches are plain ngspice decks in benches/, around the cells in cells/. Each one
 writes its vectors, and benches/measure.py turns them into figures. Every bench prints the
 reference current, V(VMID) - VDD/2 and V(TIA_OUT) - V(VMID) beside its figures and voids
-its run when the current is below 1 uA or either voltage is off by more than 50 mV.
+its run when the current is below 1 uA or either voltage is off by more than 50 mV. The
+layouts are klayout.db scripts in layout/, one for each drawn cell, writing build/gds/.
 
 ## Tools
 
 - `signoff`, the sign-off command that this project needs. It runs the benches at every
-  corner and mismatch sample and holds each figure to the specification. Its last line is
-  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-  that failed is listed in signoff/pending.
-- ngspice 45 and the SKY130 kit (sky130A under PDK_ROOT).
-- Python 3 with numpy and pytest.
+  corner and mismatch sample, checks the drawn cells with Magic, netgen and KLayout, and
+  holds each figure to the specification. Its last line is the verdict, and only SIGNOFF
+  PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+  signoff/pending.
+- ngspice 45, Magic, netgen and KLayout, and the SKY130 kit (sky130A under PDK_ROOT).
+- Python 3 with numpy and pytest, and $PYTHON_EXE (default /opt/eda/bin/python3) with the
+  klayout module for the layout scripts.
 
-CI (`bash .ci/run`) installs what it uses, runs `make test`, prints signoff/pending and
-then runs `signoff run` on each configuration in signoff/, so that the verdict comes last.
+CI (`bash .ci/run`) installs what it uses, runs `make test`, builds the layouts and the
+extracted op-amp from source, prints signoff/pending and then runs `signoff run` on each
+configuration in signoff/, so that the verdict comes last.
 
-CI took 55 s of wall time on 8 cores in a clean clone on 2026-12-24, 44 s of it in
-`signoff run`, against the 30 minutes that CI aims at.
+CI_TIME_LINE

@@ -21,8 +21,10 @@ mismatch runs.
 | ff_hot | ff | 1.98 V | 125 C | low |
 
 The kit refuses a tt corner with res or cap keys, so the supply crossings at tt keep
-nominal passives. Every figure in this note comes from the schematic, since no block is
-drawn yet.
+nominal passives. Every figure in this note comes from the schematic, run on 2026-12-24
+after the op-amp took its final compensation (Rz 3 kohm, six Miller plates). The
+configuration keeps every cell on its schematic, so the device probes of the margins and
+tail benches work.
 
 ## Crossings
 
@@ -54,25 +56,25 @@ as they stand.
 
 | corner | zt_kohm (75 to 125) | bw_mhz (>= 1) | func zt_kohm | out_peak_v | pm_tia | pm_ina_a1, a2 | pm_ina_a3 | pm_vmid (>= 55) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 99.8 | 1.94 | 99.9 | 0.398 | 106.8 | 65.7 | 93.5 | 73.3 |
-| ss_cold_rc_nominal | 96.3 | 1.86 | 96.4 | 0.384 | 102.7 | 67.4 | 93.7 | 67.5 |
-| ff_hot_vdd_low | 106.5 | 1.83 | 106.5 | 0.425 | 107.7 | 66.2 | 93.7 | 74.9 |
-| ff_hot_rc_high | 121.0 | 1.30 | 121.1 | 0.483 | 110.4 | 69.8 | 101.0 | 77.2 |
-| ss_cold_rc_low | 82.3 | 2.72 | 82.3 | 0.328 | 99.5 | 63.8 | 86.9 | 65.6 |
-| tt_vdd_low | 99.8 | 1.89 | 99.9 | 0.398 | 105.9 | 66.5 | 93.9 | 71.7 |
-| tt_vdd_high | 99.8 | 1.99 | 99.9 | 0.398 | 107.2 | 64.9 | 92.7 | 74.5 |
+| tt | 99.8 | 1.71 | 99.8 | 0.398 | 108.3 | 72.3 | 98.6 | 75.0 |
+| ss_cold_rc_nominal | 96.3 | 1.63 | 96.3 | 0.384 | 100.8 | 74.4 | 95.9 | 68.5 |
+| ff_hot_vdd_low | 106.4 | 1.62 | 106.5 | 0.425 | 109.5 | 72.6 | 99.2 | 76.8 |
+| ff_hot_rc_high | 120.9 | 1.15 | 121.0 | 0.482 | 112.2 | 77.2 | 103.0 | 78.7 |
+| ss_cold_rc_low | 82.2 | 2.39 | 82.3 | 0.328 | 97.9 | 69.8 | 91.5 | 66.8 |
+| tt_vdd_low | 99.8 | 1.66 | 99.8 | 0.398 | 106.0 | 73.2 | 97.7 | 73.1 |
+| tt_vdd_high | 99.8 | 1.76 | 99.9 | 0.398 | 109.9 | 71.4 | 99.1 | 76.5 |
 
 Every row of the specification is met at every crossing. The crossing ff_hot_rc_high (ff,
 1.62 V, 125 C, res and cap high) is harder than any locked corner for two figures. For
 comparison, the locked extremes were run at -40, 27 and 125 C with
 `signoff sim -j 2 benches/crossings.toml ac --corner ss_cold,ff_hot --at temp=-40,27,125`
-(schematic), which gives 119.2 kohm at ss_cold and 125 C and 1.35 MHz at ss_cold and
--40 C as the worst. At ff_hot_rc_high the transimpedance of 121.0 kohm leaves 3.2% to the
-125 kohm limit, and the bandwidth is 1.30 MHz. The high resistors raise Rf and the high
+(schematic), which gives 119.1 kohm at ss_cold and 125 C and 1.18 MHz at ss_cold and
+-40 C as the worst. At ff_hot_rc_high the transimpedance of 120.9 kohm leaves 3.3% to the
+125 kohm limit, and the bandwidth is 1.15 MHz. The high resistors raise Rf and the high
 capacitors raise Cf and Cc, while the bias current falls with the high resistors, so
 every pole of the path moves down at once. Both bandwidths are below the 1.64 MHz that
-the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.483 V peak at
-ff_hot_rc_high, which leaves VMID - 0.483 V = 0.327 V against the 0.2 V floor before
+the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.482 V peak at
+ff_hot_rc_high, which leaves VMID - 0.482 V = 0.328 V against the 0.2 V floor before
 offset. The smallest phase margins are at ss_cold_rc_low, where the bias current is
 highest and the capacitors are low, and all are above the 60 deg goal.
 
@@ -80,34 +82,50 @@ highest and the capacitors are low, and all are above the 60 deg goal.
 
 | corner | ib0 (uA) | ib4 (uA) | icell (uA) | TIA zt (kohm) | TIA bw (MHz, >= 4) | INA gain error (%, 0.5) | INA bw (MHz) | VMID error (%) | VMID zout at 100 kHz (ohm) | VMID zout peak (ohm at MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.14 | 5.07 | 55.8 | 10.00 | 4.99 | -0.17 | 2.12 | 0.001 | 10.1 | 713 at 20.0 |
-| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 5.14 | -0.20 | 1.99 | 0.002 | 12.2 | 862 at 15.8 |
-| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 4.67 | -0.20 | 2.01 | 0.000 | 11.0 | 715 at 18.8 |
-| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 3.55 | -0.32 | 1.41 | 0.001 | 19.3 | 883 at 15.0 |
-| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 7.03 | -0.14 | 2.95 | 0.002 | 6.6 | 687 at 21.1 |
-| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 4.98 | -0.19 | 2.05 | 0.002 | 11.0 | 761 at 17.8 |
-| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 5.00 | -0.16 | 2.19 | 0.000 | 9.4 | 672 at 21.1 |
+| tt | 10.14 | 5.07 | 55.8 | 10.00 | 4.83 | -0.21 | 1.83 | 0.001 | 12.1 | 734 at 16.8 |
+| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 4.97 | -0.24 | 1.71 | 0.002 | 14.5 | 891 at 13.3 |
+| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 4.52 | -0.24 | 1.73 | 0.000 | 13.2 | 737 at 16.8 |
+| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 3.43 | -0.40 | 1.22 | 0.001 | 23.0 | 916 at 12.6 |
+| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 6.81 | -0.15 | 2.52 | 0.002 | 7.9 | 705 at 17.8 |
+| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 4.82 | -0.23 | 1.76 | 0.002 | 13.2 | 784 at 15.0 |
+| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 4.84 | -0.19 | 1.89 | 0.000 | 11.2 | 690 at 17.8 |
 
 The four outputs for A0 to A3 carry the same current to four digits, so only ib0 is
 listed. The bias cell draws 55.8 uA at tt against its 70 uA, and 68.3 uA at
 ff_hot_vdd_low and 125 C, where the datasheet gives it. The INA bandwidth is that of the
 input stage and the difference stage in cascade. The budgets of 2.4 MHz and 4 MHz for the
-two stages give 1.9 MHz in cascade, which every corner except ff_hot_rc_high meets. The
-VMID buffer's output impedance peaks near 15 MHz to 21 MHz with the next stage's 10 pF,
-and its loop keeps 65.6 deg or more in the loops bench.
+two stages give 1.9 MHz in cascade, which only ss_cold_rc_low meets since the sixth
+Miller plate (1.83 MHz at tt). The VMID buffer's output impedance peaks near 13 MHz to 18 MHz with the
+next stage's 10 pF, and its loop keeps 66.8 deg or more in the loops bench.
 
 | corner | a0_db (>= 80) | gbw_mhz (>= 12) | pm_deg | least margin (mV, >= 50) | where |
 |---|---|---|---|---|---|
-| tt | 87.0 | 40.7 | 63.1 | 86.4 | A4 mir_n |
-| ss_cold_rc_nominal | 85.2 | 32.2 | 67.0 | 71.7 | A0 to A3 fold_p |
-| ff_hot_vdd_low | 84.3 | 40.3 | 63.2 | 101.5 | A4 mir_n |
-| ff_hot_rc_high | 83.3 | 30.7 | 68.3 | 90.1 | A4 mir_n |
-| ss_cold_rc_low | 86.6 | 43.1 | 62.6 | 69.9 | A0 to A3 fold_p |
-| tt_vdd_low | 85.5 | 37.1 | 64.8 | 88.8 | A4 mir_n |
-| tt_vdd_high | 88.2 | 44.0 | 61.6 | 84.4 | A4 mir_n |
+| tt | 87.0 | 33.7 | 72.3 | 86.4 | A4 mir_n |
+| ss_cold_rc_nominal | 85.2 | 26.3 | 76.0 | 71.7 | A0 to A3 fold_p |
+| ff_hot_vdd_low | 84.3 | 33.3 | 72.6 | 101.5 | A4 mir_n |
+| ff_hot_rc_high | 83.3 | 25.0 | 78.2 | 90.1 | A4 mir_n |
+| ss_cold_rc_low | 86.6 | 35.8 | 70.9 | 69.9 | A0 to A3 fold_p |
+| tt_vdd_low | 85.5 | 30.6 | 73.9 | 88.8 | A4 mir_n |
+| tt_vdd_high | 88.2 | 36.6 | 70.8 | 84.4 | A4 mir_n |
 
 The least margin is taken over every MOSFET of the five op-amps at the operating point
 with no signal. The device that sets it was read from the bench's margins.txt.
+
+### Margins at the locked corners
+
+The margins bench was also run at the three locked corners at -40, 27 and 125 C with
+`signoff sim -j 2 benches/crossings.toml margins --corner tt,ss_cold,ff_hot --at temp=-40,27,125`
+(schematic). Every MOSFET of the five op-amps keeps the 50 mV that the op-amp budget asks.
+
+| corner | -40 C | 27 C | 125 C | tightest |
+|---|---|---|---|---|
+| tt | 70.4 mV | 86.4 mV | 110.5 mV | A4 mir_n |
+| ss_cold | 73.4 mV | 87.1 mV | 98.9 mV | fold_p |
+| ff_hot | 70.1 mV | 89.3 mV | 120.7 mV | A4 mir_n |
+
+A4 runs on half the bias current of A0 to A3, so its mirror sits closest to the edge when
+cold. The NMOS cascodes, which had 185 mV less than their Vdsat at ff_hot and 125 C before
+the cascode bias was redesigned, now keep 130 mV or more there.
 
 ## Tail margin
 
@@ -145,10 +163,10 @@ same with `--corner ff_hot` (schematic).
 
 | figure | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | \|mean\| + 3 sigma | limit | status |
 |---|---|---|---|---|---|---|---|---|
-| offset at the INA input | ss_cold | 0.28 mV | 0.88 mV | -2.35 mV | 2.92 mV | 2.92 mV | 15 mV | met |
-| offset at the INA input | ff_hot | 0.29 mV | 0.84 mV | -2.22 mV | 2.79 mV | 2.79 mV | 15 mV | met |
-| drift at the TIA output | ss_cold | 0.01 uV/C | 0.23 uV/C | -0.69 uV/C | 0.71 uV/C | 0.71 uV/C | 20 uV/C | met |
-| drift at the TIA output | ff_hot | 0.04 uV/C | 0.40 uV/C | -1.16 uV/C | 1.23 uV/C | 1.23 uV/C | 20 uV/C | met |
+| offset at the INA input | ss_cold | 0.28 mV | 1.26 mV | -3.52 mV | 4.07 mV | 4.07 mV | 15 mV | met |
+| offset at the INA input | ff_hot | 0.30 mV | 1.17 mV | -3.22 mV | 3.82 mV | 3.82 mV | 15 mV | met |
+| drift at the TIA output | ss_cold | 0.07 uV/C | 0.20 uV/C | -0.53 uV/C | 0.67 uV/C | 0.67 uV/C | 20 uV/C | met |
+| drift at the TIA output | ff_hot | 0.10 uV/C | 0.38 uV/C | -1.03 uV/C | 1.23 uV/C | 1.23 uV/C | 20 uV/C | met |
 
 The drift bench sets its own temperatures (-40 C and 125 C), so at each corner it holds the
 corner's process, supply and passives across the whole range.
@@ -181,13 +199,13 @@ Run with `make overload`, which runs
 
 | corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak in the burst | recovery | amplitude error 20 us after | motional current change | status |
 |---|---|---|---|---|---|---|---|
-| ss_cold, -40 C | 0.436 V | 0.793 V | 4.03 mV | 1.04 us | +0.09% | +0.09% | met |
-| ff_hot, 125 C | 0.363 V | 0.969 V | 1.42 mV | 0.15 us | +0.11% | +0.11% | met |
+| ss_cold, -40 C | 0.436 V | 0.793 V | 4.78 mV | 1.46 us | +0.10% | +0.10% | met |
+| ff_hot, 125 C | 0.363 V | 0.969 V | 1.74 mV | 0.18 us | +0.10% | +0.10% | met |
 
 | corner | least cascode current before | least in the burst | cascodes back after |
 |---|---|---|---|
-| ss_cold, -40 C | 3.85 uA | 0 | 1.04 us |
-| ff_hot, 125 C | 17.1 uA | 0 | within the burst |
+| ss_cold, -40 C | 3.61 uA | 0 | 1.36 us |
+| ff_hot, 125 C | 16.9 uA | 0 | 0.05 us |
 
 The same bench was run once at tt and three crossings with
 `signoff sim -j 2 benches/crossings.toml overload --corner ff_hot_rc_high,ss_cold_rc_low,ff_hot_vdd_low,tt`
@@ -195,21 +213,21 @@ The same bench was run once at tt and three crossings with
 
 | corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak | recovery | amplitude error 20 us after | least cascode current before | cascodes back after | status |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.398 V | 0.892 V | 2.91 mV | 0.93 us | +0.10% | 8.32 uA | 0.47 us | met |
-| ff_hot_rc_high | 0.482 V | 0.798 V | 4.43 mV | 0.73 us | +0.10% | 7.57 uA | 0.53 us | met |
-| ss_cold_rc_low | 0.328 V | 0.801 V | 2.52 mV | 0.45 us | +0.09% | 7.24 uA | 0.30 us | met |
-| ff_hot_vdd_low | 0.424 V | 0.793 V | 2.72 mV | 0.34 us | +0.10% | 10.2 uA | 0.23 us | met |
+| tt | 0.398 V | 0.892 V | 3.08 mV | 0.72 us | +0.11% | 8.13 uA | 0.62 us | met |
+| ff_hot_rc_high | 0.482 V | 0.799 V | 5.23 mV | 0.92 us | +0.09% | 7.30 uA | 0.82 us | met |
+| ss_cold_rc_low | 0.328 V | 0.802 V | 3.28 mV | 0.73 us | +0.10% | 7.11 uA | 0.44 us | met |
+| ff_hot_vdd_low | 0.424 V | 0.794 V | 3.30 mV | 0.51 us | +0.11% | 9.99 uA | 0.31 us | met |
 
 OUT clips at every corner during the burst, while the TIA's summing node stays within
-5 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
+5.3 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
 20 us after the burst equals the resonator's own settling, so the channel adds no error
 that the run resolves.
 
 Every folding cascode cuts off during the burst, as expected where the folding source
-carries less than the tail current, and all are back within 1.04 us. On these figures
+carries less than the tail current, and all are back within 1.36 us. On these figures
 the op-amp's folding current as it stands is enough for recovery at every corner run,
-with at least 18 us to spare. Note that at ss_cold the cascodes carry only 3.85 uA at
-their least with the 4 uA signal, against 8.32 uA at tt, which is the thinnest margin that
+with at least 18 us to spare. Note that at ss_cold the cascodes carry only 3.61 uA at
+their least with the 4 uA signal, against 8.13 uA at tt, which is the thinnest margin that
 the folding current leaves.
 
 ## Misses
@@ -219,10 +237,14 @@ extremes. The following figures miss a budget in the Budgets section of tatami-r
 architecture, on the schematic. The first three are at ff_hot_rc_high (ff, 1.62 V, 125 C,
 res and cap high).
 
-- TIA closed-loop bandwidth 3.55 MHz against the budget's 4 MHz (tia bench).
-- INA bandwidth 1.41 MHz against the 1.9 MHz that the two stage budgets give in cascade
-  (ina bench).
-- Channel bandwidth 1.30 MHz against the 1.64 MHz that the bandwidth budget expects at
+- TIA closed-loop bandwidth 3.43 MHz against the budget's 4 MHz (tia bench).
+- INA bandwidth 1.22 MHz against the 1.9 MHz that the two stage budgets give in cascade
+  (ina bench). The INA misses that at every corner of the table but ss_cold_rc_low
+  (1.83 MHz at tt).
+- Channel bandwidth 1.15 MHz against the 1.64 MHz that the bandwidth budget expects at
   its worst (ac bench). The specification's 1 MHz is met.
-- Channel bandwidth 1.35 MHz at the locked corner ss_cold and -40 C, against the same
-  1.64 MHz (ac bench).
+- Channel bandwidth 1.18 MHz at the locked corner ss_cold and -40 C, against the same
+  1.64 MHz (ac bench), and 1.15 MHz there with the core extracted (signoff run).
+
+The six Miller plates that hold every loop at 60 deg on the drawn op-amp cost this
+bandwidth (doc/failures.md). The misses are listed in signoff/pending.

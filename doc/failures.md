@@ -67,7 +67,7 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   tt, ss_cold and ff_hot alike (1.21 V at tt, 27 C).
 - **Cause:** the kick device was a pfet_01v8 of 0.42/10 um, and its threshold at -40 C set the
   firing point. The core follows within a millivolt once kicked, so the core was never the limit.
-- **Fix:** the kick device is a pfet_01v8_lvt of 0.42/20 um. It fires at 1.22 V at ss_cold, -40 C,
+- **Fix:** the kick device is a pfet_01v8_lvt of 0.42/20 um. It fires at 1.23 V at ss_cold, -40 C,
   and the length keeps its current under 0.41 uA once the core runs (ff, 1.98 V, 125 C, res high).
 
 ### Phase margin lost again on the drawn op-amp
@@ -80,8 +80,9 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   1 um, foldp and foldn trunks apart, source and drain stripes 0.29 um wide. That took foldp to
   47 fF and gave back 2 deg of the op-amp's own margin, not enough for the loop.
 - **Fix:** Rz is 9 um (3 kohm) and the Miller capacitor has six plates (8.9 pF). The loop reads
-  62.8 deg at ff_hot, 125 C with the op-amp extracted. The price is bandwidth: 1.19 MHz at
-  ss_cold, -40 C on the schematic against the specification's 1 MHz.
+  62.8 deg at ff_hot, 125 C with the op-amp extracted. The price is bandwidth: 1.15 MHz at
+  ss_cold, -40 C with the core extracted, against the specification's 1 MHz, and the plan's
+  bandwidth budget is now missed (listed in signoff/pending).
 
 ### No operating point with the drawn op-amp
 - **Failed:** with the op-amp taken from Magic's extraction, ngspice found no operating point in
