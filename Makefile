@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
 TYPICAL := ac func offset noise loops startup supply cmrr drift
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,tt_vdd_low,tt_vdd_high
+CROSSING_CORNERS := tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low,tt_vdd_low,tt_vdd_high
 CROSSING_BENCHES := bias tia ina vmid tail_margin opamp margins ac func loops
 
 LAYOUTS := opamp ina_res bias

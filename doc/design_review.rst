@@ -161,7 +161,8 @@ schematic unless the row says extracted.
      - mirror 14/5 um, cascodes 20/0.5 um, ncas diode 1.4/5 um with the mirror's length;
        Rz 3 kohm and six Miller plates to keep the loops at 60 deg on the drawn op-amp
      - the margins bench in ``make crossings`` and at the locked corners (every MOSFET of
-       the five op-amps, 69.9 mV or more, doc/crossings.md); the phase-margin rows and their 60 deg goals
+       the five op-amps, 69.9 mV or more, doc/crossings.md); the ncas current source at
+       ss, 1.62 V, 125 C with low resistors keeps 7.7 mV and is listed in signoff/pending; the phase-margin rows and their 60 deg goals
    * - 15
      - The reference starts late when cold
      - 1 ms ramp: half the reference current only at 1.46 V at -40 C, at every process corner

@@ -15,12 +15,15 @@ mismatch runs.
 | ff_hot_vdd_low | ff | 1.62 V | 125 C | nominal |
 | ff_hot_rc_high | ff | 1.62 V | 125 C | high |
 | ss_cold_rc_low | ss | 1.62 V | -40 C | low |
+| ss_hot_rc_low | ss | 1.62 V | 125 C | low |
 | tt_vdd_low | tt | 1.62 V | 27 C | nominal |
 | tt_vdd_high | tt | 1.98 V | 27 C | nominal |
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 125 C | low |
 
-The kit refuses a tt corner with res or cap keys, so the supply crossings at tt keep
+The first six crossings are the ones that the plan asks for. ss_hot_rc_low was added
+when an exploratory run showed it as the hardest case for the op-amp's bias devices. The
+kit refuses a tt corner with res or cap keys, so the supply crossings at tt keep
 nominal passives. Every figure in this note comes from the schematic, run on 2026-12-24
 after the op-amp took its final compensation (Rz 3 kohm, six Miller plates). The
 configuration keeps every cell on its schematic, so the device probes of the margins and
@@ -61,6 +64,7 @@ as they stand.
 | ff_hot_vdd_low | 106.4 | 1.62 | 106.5 | 0.425 | 109.5 | 72.6 | 99.2 | 76.8 |
 | ff_hot_rc_high | 120.9 | 1.15 | 121.0 | 0.482 | 112.2 | 77.2 | 103.0 | 78.7 |
 | ss_cold_rc_low | 82.2 | 2.39 | 82.3 | 0.328 | 97.9 | 69.8 | 91.5 | 66.8 |
+| ss_hot_rc_low | 89.5 | 2.64 | 89.6 | 0.357 | 106.1 | 65.1 | 88.9 | 75.5 |
 | tt_vdd_low | 99.8 | 1.66 | 99.8 | 0.398 | 106.0 | 73.2 | 97.7 | 73.1 |
 | tt_vdd_high | 99.8 | 1.76 | 99.9 | 0.398 | 109.9 | 71.4 | 99.1 | 76.5 |
 
@@ -87,6 +91,7 @@ highest and the capacitors are low, and all are above the 60 deg goal.
 | ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 4.52 | -0.24 | 1.73 | 0.000 | 13.2 | 737 at 16.8 |
 | ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 3.43 | -0.40 | 1.22 | 0.001 | 23.0 | 916 at 12.6 |
 | ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 6.81 | -0.15 | 2.52 | 0.002 | 7.9 | 705 at 17.8 |
+| ss_hot_rc_low | 19.65 | 9.83 | 107.9 | 8.96 | 6.41 | -0.14 | 2.91 | 0.001 | 5.6 | 517 at 26.6 |
 | tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 4.82 | -0.23 | 1.76 | 0.002 | 13.2 | 784 at 15.0 |
 | tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 4.84 | -0.19 | 1.89 | 0.000 | 11.2 | 690 at 17.8 |
 
@@ -105,11 +110,20 @@ next stage's 10 pF, and its loop keeps 66.8 deg or more in the loops bench.
 | ff_hot_vdd_low | 84.3 | 33.3 | 72.6 | 101.5 | A4 mir_n |
 | ff_hot_rc_high | 83.3 | 25.0 | 78.2 | 90.1 | A4 mir_n |
 | ss_cold_rc_low | 86.6 | 35.8 | 70.9 | 69.9 | A0 to A3 fold_p |
+| ss_hot_rc_low | 84.5 | 51.7 | 64.4 | 7.7 | A0 to A3 ncas_source |
 | tt_vdd_low | 85.5 | 30.6 | 73.9 | 88.8 | A4 mir_n |
 | tt_vdd_high | 88.2 | 36.6 | 70.8 | 84.4 | A4 mir_n |
 
 The least margin is taken over every MOSFET of the five op-amps at the operating point
 with no signal. The device that sets it was read from the bench's margins.txt.
+
+At ss_hot_rc_low the 50 mV margin is missed. The reference runs at 19.7 uA there, twice
+its tt value, so the ncas diode stands at 1.19 V and its PMOS current source keeps 7.7 mV
+above its Vdsat at 1.62 V. Every PMOS on pbias has the same 0.42 V of Vdsat, so the source
+can't be made easier, and the ncas diode can't be made lower without taking the mirror
+below 50 mV when cold (70 mV at tt and ff_hot, -40 C). The signal path keeps its margins
+there (mirror 244 mV, NMOS cascodes 144 mV) and every row of the specification is met. The
+miss is listed in signoff/pending.
 
 ### Margins at the locked corners
 
@@ -144,6 +158,7 @@ extremes and `make crossings` at the rest (schematic).
 | ff_hot_vdd_low | 96.2 | 312.1 | 102.2 | 209.9 | met |
 | ff_hot_rc_high | 74.5 | 323.9 | 94.5 | 229.4 | met |
 | ss_cold_rc_low | 79.3 | 169.4 | 61.2 | 108.2 | met |
+| ss_hot_rc_low | 150.8 | 249.5 | 120.7 | 128.8 | met |
 | tt_vdd_low | 75.1 | 237.7 | 74.7 | 163.0 | met |
 | tt_vdd_high | 80.6 | 393.2 | 75.7 | 317.5 | met |
 
@@ -239,12 +254,14 @@ res and cap high).
 
 - TIA closed-loop bandwidth 3.43 MHz against the budget's 4 MHz (tia bench).
 - INA bandwidth 1.22 MHz against the 1.9 MHz that the two stage budgets give in cascade
-  (ina bench). The INA misses that at every corner of the table but ss_cold_rc_low
-  (1.83 MHz at tt).
+  (ina bench). The INA misses that at every corner of the table but the two with low
+  resistors (1.83 MHz at tt).
 - Channel bandwidth 1.15 MHz against the 1.64 MHz that the bandwidth budget expects at
   its worst (ac bench). The specification's 1 MHz is met.
 - Channel bandwidth 1.18 MHz at the locked corner ss_cold and -40 C, against the same
   1.64 MHz (ac bench), and 1.15 MHz there with the core extracted (signoff run).
+- The op-amp's ncas current source at 7.7 mV above its Vdsat at ss_hot_rc_low, against
+  the 50 mV of the op-amp budget (margins bench).
 
-The six Miller plates that hold every loop at 60 deg on the drawn op-amp cost this
+The six Miller plates that hold every loop at 60 deg on the drawn op-amp cost the
 bandwidth (doc/failures.md). The misses are listed in signoff/pending.

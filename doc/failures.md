@@ -43,8 +43,9 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
 - **Fix:** the mirror is 14/5 um (still 70 um2, four times the W/L, 0.27 V of Vdsat at ff_hot,
   125 C), the cascodes are 20/0.5 um and the ncas diode is 1.4/5 um, with the mirror's length so
   that its threshold follows the mirror's. The margins bench reads 69.9 mV or more for every MOSFET
-  of all five op-amps over the locked corners at three temperatures and the crossings that
-  doc/crossings.md lists. The mirror now runs near gm/Id 10 against the plan's 8. Its current is a fifth of the
+  of all five op-amps over the locked corners at three temperatures and the six crossings
+  of the plan. At ss, 1.62 V and 125 C with the low resistors, a crossing added later, the
+  ncas current source keeps only 7.7 mV, which is listed as a miss (doc/crossings.md). The mirror now runs near gm/Id 10 against the plan's 8. Its current is a fifth of the
   input pair's, so its offset share stays under 0.1 mV, and the offset row fell from 3.59 mV to
   3.29 mV.
 
