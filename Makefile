@@ -42,7 +42,7 @@ build/merged/opamp.spice: build/gds/opamp.gds cells/opamp.spice layout/merge_fin
 extract: build/merged/opamp.spice
 
 plots: layout
-	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png 480; done
 
 test: deps validate
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -38,4 +38,4 @@ def mark(png, key, text):
 
 
 if __name__ == "__main__":
-    plot(*sys.argv[1:3])
+    plot(sys.argv[1], sys.argv[2], *(int(word) for word in sys.argv[3:4]))
