@@ -2,7 +2,7 @@
 
 * BIAS FROM IB
 Xbias_ref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA unit of the NMOS sinks
-Xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 80 uA, wide for low vdsat at ss_cold
+Xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 88 uA at tt, wide for low vdsat at ss_cold
 Xpbias_sink pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA into pbias diode
 Xpcas_sink pcas IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA into pcas diode
 Xpbias_diode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA unit of the PMOS sources
