@@ -8,7 +8,7 @@ CROSSING_BENCHES := bias tia ina vmid tail_margin opamp margins ac func loops
 
 LAYOUTS := opamp ina_res bias
 
-.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots
+.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots datasheet psrr thd resonance
 
 # SET-UP
 # pip runs once a clone, then only when this file changes
@@ -44,6 +44,14 @@ extract: build/merged/opamp.spice
 plots: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png 480; done
 
+# DATASHEET
+build/plot_deps.stamp: Makefile
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	mkdir -p build && touch $@
+
+datasheet: build/deps.stamp build/plot_deps.stamp
+	$(PYTHON) doc/plots.py
+
 test: deps validate
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -71,6 +79,15 @@ overload:
 mismatch:
 	signoff sim -j 2 $(CROSSINGS) offset drift --corner ss_cold --samples 30
 	signoff sim -j 2 $(CROSSINGS) offset drift --corner ff_hot --samples 30
+
+psrr:
+	signoff sim -j 2 $(CROSSINGS) psrr --corner tt,ss_cold,ff_hot
+
+thd:
+	signoff sim $(CROSSINGS) thd --corner tt
+
+resonance:
+	signoff sim $(CROSSINGS) resonance --corner tt
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@ channel ac bench: transimpedance and bandwidth into 10 pF
 .include $ROOT/benches/channel_bench.spice
 .include $ROOT/benches/nodeset.spice
 vsup vsup 0 {vdd}
-vdrv drvs 0 0
-vdrvb drvbs 0 0
+vdrv drvs drvref 0
+vdrvb drvbs drvref 0
 itest 0 iin dc 0 ac 1    $ current into IIN, the resonator as its source impedance
 
 .control

@@ -13,7 +13,10 @@ cout out 0 10p
 cnext vmid 0 10p    $ next stage's input on the VMID pin
 
 * RESONATOR, DRIVE AND REF NETWORK
-* The deck gives the drive sources vdrv and vdrvb and the resonator's q.
+* The deck gives the drive sources vdrv and vdrvb, returned to drvref, and the resonator's q.
+* The drive amplifier follows VMID at a high-impedance input and returns its current to its own
+* supply, so drvref copies VMID without loading the pin.
+edrvref drvref 0 vmid 0 1
 xres drv iin 0 resonator q={q}
 rdrv drvs drv 50
 rdrvb drvbs drvb 50

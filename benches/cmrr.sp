@@ -28,7 +28,8 @@ xdut vdd 0 iin inm inp out vmid ina_bench
 cout out 0 10p
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}
-rdrv drv 0 50
+rdrv drv drvref 50    $ drive returned to the copy of VMID
+edrvref drvref 0 vmid 0 1    $ the drive amplifier's reference, no load on VMID
 
 * INPUTS FROM VMID THROUGH 1 KOHM
 vinm inm_s vmid dc 0 ac 0

@@ -3,8 +3,8 @@ channel drift bench: offset at -40 C and 125 C in one run
 .include $ROOT/benches/channel_bench.spice
 .include $ROOT/benches/nodeset.spice
 vsup vsup 0 {vdd}
-vdrv drvs 0 0
-vdrvb drvbs 0 0
+vdrv drvs drvref 0
+vdrvb drvbs drvref 0
 
 .control
 option temp=125

@@ -3,8 +3,8 @@ channel func bench: resonator driven at f0, 4 uA peak motional current, REF from
 .include $ROOT/benches/channel_bench.spice
 .include $ROOT/benches/nodeset.spice
 vsup vsup 0 {vdd}
-vdrv drvs 0 sin(0 0.4 100k)
-vdrvb drvbs 0 sin(0 -0.4 100k)    $ antiphase drive for the REF replica
+vdrv drvs drvref sin(0 0.4 100k)
+vdrvb drvbs drvref sin(0 -0.4 100k)    $ antiphase drive for the REF replica
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out) v(drv) v(xres.m1)
 .save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
 

@@ -59,8 +59,9 @@ rdrv drvs drv 50
 rdrvb drvbs drvb 50
 rref vmid ref 1k
 cref drvb ref 5p
-vdrv drvs 0 0
-vdrvb drvbs 0 0
+edrvref drvref 0 vmid 0 1
+vdrv drvs drvref 0
+vdrvb drvbs drvref 0
 
 .control
 op

@@ -575,6 +575,218 @@ def bench_margins(folder):
     return figures
 
 
+# SUPPLY REJECTION AND LONG RUNS
+
+PSRR_POINTS = {"1k": 1e3, "100k": 1e5, "1meg": 1e6}
+
+
+def level_db(value):
+    if value == 0:
+        raise MeasureError("a response is exactly zero")
+    return 20 * math.log10(abs(value))
+
+
+def bench_psrr(folder):
+    figures = {}
+    for drive in ("vss", "vmid"):
+        table = read_table(os.path.join(folder, f"psrr_{drive}.dat"))
+        freq = column(table, "frequency")
+        for tag, point in PSRR_POINTS.items():
+            figures[f"psrr_{drive}_{tag}_db"] = level_db(value_at(freq, column(table, "psrr"), point))
+        if drive == "vmid":
+            for tag, point in PSRR_POINTS.items():
+                figures[f"vmid_ripple_{tag}_db"] = level_db(value_at(freq, column(table, "ripple"), point))
+    return figures
+
+
+def analysis_time(path):
+    """Last 'Total analysis time' that rusage wrote to the ngspice log, in seconds."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing log {path}")
+    found = None
+    with open(path) as handle:
+        for line in handle:
+            if line.strip().startswith("Total analysis time"):
+                try:
+                    found = float(line.split("=")[1])
+                except (IndexError, ValueError):
+                    raise MeasureError(f"unparsed line in {path}: {line.strip()}") from None
+    if found is None:
+        raise MeasureError(f"no analysis time in {path}")
+    return found
+
+
+HARMONICS = 9
+POINTS_PER_CYCLE = 256
+
+
+def harmonics(time, signal, frequency, cycles, count=HARMONICS, points=POINTS_PER_CYCLE):
+    """Peak amplitudes of the fundamental and its harmonics up to count over the last whole cycles,
+    and the largest bin between them relative to the fundamental."""
+    time = np.real(time)
+    signal = np.real(signal)
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise MeasureError("the transient is shorter than the analysis window")
+    if points <= 2 * count:
+        raise MeasureError(f"{points} points a cycle can't resolve harmonic {count}")
+    grid = start + np.arange(cycles * points) / (points * frequency)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) * 2 / len(grid)
+    amplitudes = spectrum[cycles * np.arange(1, count + 1)]
+    if amplitudes[0] == 0:
+        raise MeasureError("no fundamental")
+    between = np.ones(len(spectrum), dtype=bool)
+    between[0] = False
+    between[cycles * np.arange(1, count + 1)] = False
+    between[cycles * count + 1:] = False
+    floor = float(np.max(spectrum[between])) if np.any(between) else 0.0
+    return amplitudes, floor / amplitudes[0]
+
+
+def thd_db(amplitudes):
+    """Harmonics 2 onwards over the fundamental, in dB."""
+    power = float(np.sum(np.asarray(amplitudes[1:]) ** 2))
+    if power == 0:
+        raise MeasureError("no harmonic content at all")
+    return 10 * math.log10(power / amplitudes[0] ** 2)
+
+
+THD_CYCLES = 20
+
+
+def bench_thd(folder):
+    table = read_table(os.path.join(folder, "thd.dat"))
+    amplitudes, floor = harmonics(column(table, "time"), column(table, "vout"), F_SIGNAL, THD_CYCLES)
+    return {
+        "thd_db": thd_db(amplitudes),
+        "out_amp_v": float(amplitudes[0]),
+        "h2_db": level_db(amplitudes[1] / amplitudes[0]),
+        "h3_db": level_db(amplitudes[2] / amplitudes[0]),
+        "floor_db": level_db(floor),
+        "sim_time_s": analysis_time(os.path.join(folder, "run.log")),
+    }
+
+
+def resonator_f0(path):
+    """Resonance of the bench model from its w0 parameter."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing resonator model {path}")
+    with open(path) as handle:
+        for line in handle:
+            words = line.replace("=", " = ").split()
+            if words[:3] == [".param", "w0", "="] and len(words) == 4:
+                try:
+                    return float(words[3]) / (2 * math.pi)
+                except ValueError:
+                    raise MeasureError(f"unparsed w0 in {path}: {line.strip()}") from None
+    raise MeasureError(f"no w0 in {path}")
+
+
+def phase_crossing(freq, response):
+    """Frequency where the phase of response falls through zero, as a phase detector locks, linear
+    between sweep points, and the phase slope there in rad/Hz. A jump through 180 deg is no crossing."""
+    freq = np.real(freq)
+    phase = np.angle(response)
+    falling = []
+    rising = 0
+    for index in range(len(freq) - 1):
+        low, high = phase[index], phase[index + 1]
+        if abs(low) >= math.pi / 2 or abs(high) >= math.pi / 2:
+            continue
+        if low > 0 >= high:
+            slope = (high - low) / (freq[index + 1] - freq[index])
+            falling.append((freq[index] - low / slope, slope))
+        elif low <= 0 < high:
+            rising += 1
+    if not falling:
+        if rising:
+            raise MeasureError("the phase only rises through zero, the wrong way for a series resonance")
+        raise MeasureError("the phase does not pass through zero within the sweep")
+    if len(falling) > 1:
+        listed = ", ".join(f"{crossing:.3f}" for crossing, _ in falling)
+        raise MeasureError(f"the phase falls through zero {len(falling)} times ({listed} Hz)")
+    return falling[0]
+
+
+RESONATOR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "resonator.spice")
+
+
+def bench_resonance(folder, model=RESONATOR):
+    table = read_table(os.path.join(folder, "resonance.dat"))
+    f0 = resonator_f0(model)
+    crossing, slope = phase_crossing(column(table, "frequency"), column(table, "h"))
+    return {
+        "f0_hz": crossing,
+        "f0_err_ppm": (crossing / f0 - 1) * 1e6,
+        "slope_deg_per_hz": math.degrees(slope),
+        "sim_time_s": analysis_time(os.path.join(folder, "run.log")),
+    }
+
+
+# OUTPUT SWING
+
+SWING_FIT = 0.5e-6          # A, each side of zero, for the transimpedance at DC
+SWING_COMPRESSION = 0.01    # share of the linear output that OUT may fall short by
+
+
+def transimpedance_dc(current, vout, fit=SWING_FIT):
+    """Slope and intercept of OUT - VMID against the current, fitted within fit of zero."""
+    current = np.real(current)
+    vout = np.real(vout)
+    near = np.abs(current) <= fit
+    if np.count_nonzero(near & (current > 0)) < 2 or np.count_nonzero(near & (current < 0)) < 2:
+        raise MeasureError("the sweep holds too few points near zero on each side for the slope")
+    slope, level = np.polyfit(current[near], vout[near], 1)
+    if slope == 0:
+        raise MeasureError("OUT does not follow the current")
+    return float(slope), float(level)
+
+
+def compression_point(current, vout, slope, level, compression=SWING_COMPRESSION, fit=SWING_FIT):
+    """OUT - VMID where the output, taken from its level at zero, first falls compression short of
+    slope times the current, walking out from zero on one side of the sweep."""
+    current = np.real(current)
+    vout = np.real(vout)
+    order = np.argsort(np.abs(current), kind="stable")
+    current = current[order]
+    vout = vout[order]
+    outside = np.nonzero(np.abs(current) > fit)[0]
+    if len(outside) < 2:
+        raise MeasureError("the sweep does not reach beyond the fit")
+    shortfall = 1 - (vout - level) / (slope * np.where(current == 0, np.inf, current))
+    if shortfall[outside[0]] >= compression:
+        raise MeasureError("OUT is already compressed at the edge of the fit")
+    for index in outside[1:]:
+        if shortfall[index] >= compression:
+            low, high = shortfall[index - 1], shortfall[index]
+            part = (compression - low) / (high - low)
+            return float(vout[index - 1] + part * (vout[index] - vout[index - 1]))
+    raise MeasureError(f"OUT does not compress by {100 * compression:g}% within the sweep")
+
+
+def bench_swing(folder):
+    sides = []
+    for name in ("positive", "negative"):
+        table = read_table(os.path.join(folder, f"swing_{name}.dat"))
+        current = np.real(column(table, "i-sweep"))
+        wrong = current < 0 if name == "positive" else current > 0
+        if np.any(wrong) or not np.any(current != 0):
+            raise MeasureError(f"swing_{name}.dat does not sweep the {name} side")
+        sides.append((current, np.real(column(table, "vout"))))
+    slope, level = transimpedance_dc(np.concatenate([side[0] for side in sides]),
+                                     np.concatenate([side[1] for side in sides]))
+    points = [compression_point(current, vout, slope, level) for current, vout in sides]
+    high = [point for point in points if point > 0]
+    low = [point for point in points if point < 0]
+    if len(high) != 1 or len(low) != 1:
+        raise MeasureError("both sides of the sweep compress on the same side of VMID")
+    return {
+        "zt_dc_kohm": slope / 1e3,
+        "swing_high_v": high[0],
+        "swing_low_v": -low[0],
+    }
+
+
 BENCHES = {
     "ac": (bench_ac, None),
     "func": (bench_func, "tran"),
@@ -586,12 +798,16 @@ BENCHES = {
     "startup": (bench_startup, "end"),
     "loops": (bench_loops, None),
     "overload": (bench_overload, "tran"),
+    "swing": (bench_swing, None),
     "tail_margin": (bench_tail_margin, "block"),
     "bias": (bench_bias, "block"),
     "tia": (bench_tia, None),
     "ina": (bench_ina, "block"),
     "vmid": (bench_vmid, "block"),
     "margins": (bench_margins, None),
+    "psrr": (bench_psrr, None),
+    "thd": (bench_thd, "tran"),
+    "resonance": (bench_resonance, None),
 }
 
 

@@ -3,8 +3,8 @@ channel noise bench: input-referred current noise at 100 kHz
 .include $ROOT/benches/channel_bench.spice
 .include $ROOT/benches/nodeset.spice
 vsup vsup 0 {vdd}
-vdrv drvs 0 0
-vdrvb drvbs 0 0
+vdrv drvs drvref 0
+vdrvb drvbs drvref 0
 itest 0 iin dc 0 ac 1
 
 .control

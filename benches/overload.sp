@@ -7,8 +7,8 @@ channel overload bench: 36 uA peak burst at f0 for 20 us on top of 4 uA motional
 .include $ROOT/benches/channel_bench.spice
 .include $ROOT/benches/nodeset.spice
 vsup vsup 0 {vdd}
-vdrv drvs 0 sin(0 0.4 100k)
-vdrvb drvbs 0 sin(0 -0.4 100k)    $ antiphase drive for the REF replica
+vdrv drvs drvref sin(0 0.4 100k)
+vdrvb drvbs drvref sin(0 -0.4 100k)    $ antiphase drive for the REF replica
 
 * BURST SOURCE BESIDE THE RESONATOR
 * Two whole cycles in phase with the motional current, so IIN carries 40 uA peak. The second

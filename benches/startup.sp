@@ -3,8 +3,8 @@ channel startup bench: supply ramps of 10 us and 1 ms from 0 V, every node at 0 
 .param tramp=10u
 .include $ROOT/benches/channel_bench.spice
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
-vdrv drvs 0 0
-vdrvb drvbs 0 0
+vdrv drvs drvref 0
+vdrvb drvbs drvref 0
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out)
 .save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
 

@@ -3,8 +3,8 @@ channel supply bench: idle supply current after start-up
 .include $ROOT/benches/channel_bench.spice
 .include $ROOT/benches/nodeset.spice
 vsup vsup 0 {vdd}
-vdrv drvs 0 0
-vdrvb drvbs 0 0
+vdrv drvs drvref 0
+vdrvb drvbs drvref 0
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out) i(vsup)
 .save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
 

@@ -22,7 +22,8 @@ rsup vsup vdd 1
 xdut vdd 0 iin vmid tia_block
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}
-rdrv drv 0 50
+rdrv drv drvref 50    $ drive returned to the copy of VMID
+edrvref drvref 0 vmid 0 1    $ the drive amplifier's reference, no load on VMID
 itest 0 iin dc 0 ac 1    $ current into IIN, the resonator as its source impedance
 .nodeset v(vmid)={vdd/2} v(iin)={vdd/2} v(xdut.tia_out)={vdd/2}
 

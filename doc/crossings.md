@@ -265,3 +265,89 @@ res and cap high).
 
 The six Miller plates that hold every loop at 60 deg on the drawn op-amp cost the
 bandwidth (doc/failures.md). The misses are listed in signoff/pending.
+
+## Supply rejection
+
+Every bench references the drive to VMID, both the resonator's far end and the antiphase
+drive that feeds REF, as the interface table of tatami-readout architecture asks. With the
+drive referenced to VSS, a ripple on VMID sees the TIA's noise gain 1 + Rf/Zs while REF
+follows VMID with a gain of 1, so it reaches OUT with a gain of 10 Rf/Zs. At resonance Zs
+is Rm and that gain is 1. The change moved no figure of the ac and func benches at tt by
+more than 0.2% (`signoff sim signoff/channel.toml ac --corner tt --schematic`, the same
+for func, before and after).
+
+The psrr bench (benches/psrr.sp) is the channel bench with an AC ripple of 1 on the supply
+behind its 1 ohm, Q = 1000 and no input. One deck makes two AC runs, with the drive's
+return tied to VSS and then to VMID, and prints (OUT - VMID)/VDD in dB at 1 kHz, 100 kHz and
+1 MHz for each. It also prints VMID's own ripple, V(VMID)/VDD. `make psrr` runs it at tt,
+ss_cold and ff_hot (schematic).
+
+| corner | drive | 1 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|
+| tt | VSS | -62.1 dB | -12.2 dB | -25.0 dB |
+| tt | VMID | -66.4 dB | -33.7 dB | -26.1 dB |
+| ss_cold | VSS | -61.9 dB | -12.8 dB | -26.8 dB |
+| ss_cold | VMID | -65.9 dB | -36.3 dB | -27.5 dB |
+| ff_hot | VSS | -62.1 dB | -11.7 dB | -23.6 dB |
+| ff_hot | VMID | -66.4 dB | -31.8 dB | -25.1 dB |
+| tt | V(VMID)/VDD | -6.0 dB | -12.4 dB | -31.6 dB |
+| ss_cold | V(VMID)/VDD | -6.0 dB | -13.8 dB | -33.7 dB |
+| ff_hot | V(VMID)/VDD | -6.0 dB | -11.1 dB | -29.6 dB |
+
+Referencing the drive to VMID gains 20 dB to 24 dB at 100 kHz. Away from resonance Zs is that
+of the resonator's capacitors, so the reference matters little at 1 kHz and 1 MHz.
+
+What is left at 100 kHz still comes largely from VMID's ripple, because Cp returns IIN to
+VSS and the TIA gives VMID's ripple a noise gain of 1 + s Rf Cp (0.13 at OUT for each volt
+on VMID). A one-off run of the psrr deck at tt with 1 uF in place of the next stage's 10 pF
+on VMID (schematic) read -41.5 dB at 100 kHz with the drive on VMID, and an unchanged
+-26.7 dB at 1 MHz, where the op-amps' own supply rejection sets the figure.
+
+VMID carries half of the supply's ripple at 1 kHz at every corner, since the divider's
+filter does not act yet. The channel rejects it because OUT is read against VMID, but a
+next stage that takes the VMID pin as its reference sees it. A lower filter pole in the
+VMID divider would mend this and the 100 kHz figure together. It is not made here.
+
+## Long transistor runs
+
+These runs sit outside CI and take the channel at tt on the schematic, since the benches are
+in benches/crossings.toml, which keeps every cell on its schematic.
+
+### Harmonic distortion
+
+The thd bench (benches/thd.sp) is the func bench's set-up, with Q = 50, 4 uA peak of
+motional current at 100 kHz and REF from the antiphase drive. It runs 1.6 ms with a 10 ns
+step and keeps the last 210 us. The measurement resamples OUT - VMID at 256 points a cycle
+over the last 20 whole cycles and takes harmonics 2 to 9 over the fundamental. Halving the
+step to 5 ns moved no harmonic by more than 0.01 dB. The largest bin between the harmonics
+lies next to the fundamental, where the resonator's settling leaks.
+
+| figure | tt (`make thd`, schematic) |
+|---|---|
+| thd_db | -66.2 dB |
+| out_amp_v | 0.399 V |
+| h2_db, h3_db | -66.6 dB, -76.3 dB |
+| floor_db | -95.3 dB |
+| ngspice analysis time | 88 s |
+
+The second harmonic dominates. The THD row of the specification (-50 dB at most) judges the
+model, and the transistors read 16 dB below it at tt.
+
+### Detected resonance
+
+The resonance bench (benches/resonance.sp) drives the channel at tt with the resonator at
+Q = 10,000, vdrv at ac 1 and vdrvb at ac -1, both referenced to VMID, and sweeps
+`lin 2001 99990 100010` (0.1 ppm a step). The measurement finds where the phase of
+OUT - VMID against the drive's source voltage falls through zero, linearly between points,
+and compares it with the resonator's own f0, 100 kHz from its w0.
+
+| figure | tt (`make resonance`, schematic) |
+|---|---|
+| f0_hz | 99999.59 Hz |
+| f0_err_ppm | -4.06 ppm |
+| slope_deg_per_hz | -11.37 deg/Hz |
+| ngspice analysis time | 0.49 s |
+
+The error is the channel's own phase at 100 kHz. The transimpedance lags by 4.64 deg there
+(ac bench, tt), and the crossing moves to where the resonator's current leads by as much,
+tan(4.64 deg)/(2 Q) below f0, which is -4.09 ppm for the Q of 9925 that the slope gives.

@@ -106,6 +106,32 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
 - **Fix:** layout/heads.py counts the licon on every head of every drawn cell in `make layout`,
   and the item is listed in signoff/pending as a tool limit.
 
+## Model
+
+### THD 20 dB worse than the transistors
+- **Failed:** the first THD of the model read -38.1 dB at tt against -66.2 dB from the FFT of a
+  long transient of the transistor channel (`make thd`, schematic).
+- **Cause:** the model took each op-amp's input error from the channel's DC transfer and scaled it
+  by A(0)/|A(j k w)|, as if the output stage's nonlinearity reached the output at 100 kHz as it
+  does at DC. Above the first pole the Miller capacitor wraps the output stage in its own loop,
+  and its distortion current then sees the op-amp's output impedance of about 560 ohm instead
+  of the 8.7 kohm it sees at DC.
+- **Fix:** the model treats the DC error as a distortion current, E_k A(0) / Zout(0), which reaches
+  the output through Zout(j k w) / (1 + L(j k w)). The op-amp block run now measures Zout. The
+  model reads -61.9 dB at tt (model bench), the transistors -66.2 dB.
+
+### The DC sweep for THD failed to converge on a miswired channel
+- **Failed:** with the INA's inputs swapped (the planted polarity fault), the model's DC sweep of
+  the transistor channel found no operating point at ss_cold, so the model exited with an error
+  instead of printing the -200% that catches the fault. It failed at its first point of -5 uA
+  with reltol at 1e-7, and again from -4.4 uA with reltol at 1e-6. Swept from zero with reltol at
+  1e-6 it stopped at -2.2 uA.
+- **Cause:** a start at full swing with no operating point to start from, and a reltol that Newton
+  could not meet at every step on the miswired circuit.
+- **Fix:** the sweep runs from zero input each way, from the operating point already solved, to
+  +-4.4 uA, with reltol at 1e-4. Newton lands far inside that on these errors: reltol at 1e-6
+  moved no harmonic in its fourth digit.
+
 ## Benches
 
 ### Resonator parameters did not evaluate
