@@ -8,7 +8,7 @@ CROSSING_BENCHES := bias tia ina vmid tail_margin opamp margins ac func loops
 
 LAYOUTS := opamp ina_res bias
 
-.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots datasheet psrr thd resonance
+.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots datasheet psrr thd resonance swing
 
 # SET-UP
 # pip runs once a clone, then only when this file changes
@@ -80,14 +80,18 @@ mismatch:
 	signoff sim -j 2 $(CROSSINGS) offset drift --corner ss_cold --samples 30
 	signoff sim -j 2 $(CROSSINGS) offset drift --corner ff_hot --samples 30
 
+swing:
+	signoff sim -j 2 $(CROSSINGS) swing --corner tt,ss_cold,ff_hot,ff_hot_vdd_low
+
+# datasheet runs on the extracted core, which no row uses, so CI leaves them out
 psrr:
-	signoff sim -j 2 $(CROSSINGS) psrr --corner tt,ss_cold,ff_hot
+	signoff sim -j 3 $(CONFIG) psrr --corner tt,ss_cold,ff_hot
 
 thd:
-	signoff sim $(CROSSINGS) thd --corner tt
+	signoff sim $(CONFIG) thd --corner tt
 
 resonance:
-	signoff sim $(CROSSINGS) resonance --corner tt
+	signoff sim $(CONFIG) resonance --corner tt
 
 clean:
 	rm -rf build

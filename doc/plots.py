@@ -290,14 +290,14 @@ def draw_offset(plt, run, out):
     save(plt, figure, os.path.join(out, "offset.png"), run)
 
 
-def draw_resonance(plt, run, crossings, out, notes):
+def draw_resonance(plt, run, sweep, out, notes):
     curves = []
     for corner, temp in CORNERS:
         model = optional(read_model_resonance, os.path.join(run, "spec", "model", corner, "resonance.csv"), notes)
         if model is not None:
             curves.append((corner, f"{corner}, model", "--", model))
     modelled = bool(curves)
-    path = os.path.join(crossings, "spec", "resonance", RESONANCE_CORNER, "resonance.dat")
+    path = os.path.join(sweep, "spec", "resonance", RESONANCE_CORNER, "resonance.dat")
     f0 = read_f0(RESONATOR)
     transistors = optional(lambda name: read_resonance_sweep(name, f0), path, notes)
     if transistors is not None:
@@ -318,7 +318,7 @@ def draw_resonance(plt, run, crossings, out, notes):
     axis.set_ylabel("phase of OUT - VMID against the drive (deg)")
     kinds = []
     if transistors is not None:
-        kinds.append("transistors (schematic), solid")
+        kinds.append("transistors (extracted core), solid")
     if modelled:
         kinds.append("model, dashed")
     axis.set_title(f"Phase near resonance at Q = 10,000, {'; '.join(kinds)}")
@@ -330,8 +330,8 @@ def draw_resonance(plt, run, crossings, out, notes):
 def main(argv):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("run", nargs="?", default=os.path.join(ROOT, "build", "signoff", "channel"))
-    parser.add_argument("--crossings", default=os.path.join(ROOT, "build", "signoff", "crossings.sim.resonance"),
-                        help="run folder of the transistors' resonance sweep")
+    parser.add_argument("--resonance", default=os.path.join(ROOT, "build", "signoff", "channel.sim.resonance"),
+                        help="run folder of the transistors' resonance sweep (make resonance)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     arguments = parser.parse_args(argv)
 
@@ -345,7 +345,7 @@ def main(argv):
         lambda: draw_zt(plt, arguments.run, arguments.out, notes),
         lambda: draw_noise(plt, arguments.run, arguments.out),
         lambda: draw_offset(plt, arguments.run, arguments.out),
-        lambda: draw_resonance(plt, arguments.run, arguments.crossings, arguments.out, notes),
+        lambda: draw_resonance(plt, arguments.run, arguments.resonance, arguments.out, notes),
     ]
     for draw in drawings:
         error = None

@@ -21,28 +21,28 @@ LAYERS = {
 # fingers drawn. The fingers may differ from nf where the matching needs an even count.
 MOS = {
     "bias_ref":    ("IB", "IB", "VSS", "VSS", "nfet_01v8", 20, 1, 2),
-    "tail":        ("tail", "IB", "VSS", "VSS", "nfet_01v8", 160, 1, 16),
+    "tail":        ("tail", "IB", "VSS", "VSS", "nfet_01v8", 110, 1, 10),
     "pbias_sink":  ("pbias", "IB", "VSS", "VSS", "nfet_01v8", 10, 1, 1),
-    "pcas_sink":   ("pcas", "IB", "VSS", "VSS", "nfet_01v8", 10, 1, 1),
+    "pcas_sink":   ("pcas", "IB", "VSS", "VSS", "nfet_01v8", 9, 1, 1),
     "pbias_diode": ("pbias", "pbias", "VDD", "VDD", "pfet_01v8", 4, 2.5, 1),
     "ncas_source": ("ncas", "pbias", "VDD", "VDD", "pfet_01v8", 4, 2.5, 1),
-    "pcas_diode":  ("pcas", "pcas", "VDD", "VDD", "pfet_01v8_lvt", 2, 2, 1),
-    "ncas_diode":  ("ncas", "ncas", "VSS", "VSS", "nfet_01v8", 1.4, 5, 1),
+    "pcas_diode":  ("pcas", "pcas", "VDD", "VDD", "pfet_01v8_lvt", 1.6, 2, 1),
+    "ncas_diode":  ("ncas", "ncas", "VSS", "VSS", "nfet_01v8", 0.85, 2.5, 1),
     "in_p":        ("foldp", "INP", "tail", "VSS", "nfet_01v8_lvt", 320, 0.5, 32),
     "in_n":        ("foldn", "INN", "tail", "VSS", "nfet_01v8_lvt", 320, 0.5, 32),
-    "fold_p":      ("foldp", "pbias", "VDD", "VDD", "pfet_01v8", 40, 2.5, 10),
-    "fold_n":      ("foldn", "pbias", "VDD", "VDD", "pfet_01v8", 40, 2.5, 10),
-    "casp_p":      ("stage1", "pcas", "foldp", "VDD", "pfet_01v8_lvt", 20, 0.5, 2),
-    "casp_n":      ("mirror", "pcas", "foldn", "VDD", "pfet_01v8_lvt", 20, 0.5, 2),
-    "casn_n":      ("mirror", "ncas", "mirn", "VSS", "nfet_01v8", 20, 0.5, 2),
-    "casn_p":      ("stage1", "ncas", "mirp", "VSS", "nfet_01v8", 20, 0.5, 2),
-    "mir_n":       ("mirn", "mirror", "VSS", "VSS", "nfet_01v8", 14, 5, 2),
-    "mir_p":       ("mirp", "mirror", "VSS", "VSS", "nfet_01v8", 14, 5, 2),
+    "fold_p":      ("foldp", "pbias", "VDD", "VDD", "pfet_01v8", 44, 2.5, 10),
+    "fold_n":      ("foldn", "pbias", "VDD", "VDD", "pfet_01v8", 44, 2.5, 10),
+    "casp_p":      ("stage1", "pcas", "foldp", "VDD", "pfet_01v8_lvt", 40, 0.5, 4),
+    "casp_n":      ("mirror", "pcas", "foldn", "VDD", "pfet_01v8_lvt", 40, 0.5, 4),
+    "casn_n":      ("mirror", "ncas", "mirn", "VSS", "nfet_01v8", 40, 0.5, 4),
+    "casn_p":      ("stage1", "ncas", "mirp", "VSS", "nfet_01v8", 40, 0.5, 4),
+    "mir_n":       ("mirn", "mirror", "VSS", "VSS", "nfet_01v8", 24, 2.5, 2),
+    "mir_p":       ("mirp", "mirror", "VSS", "VSS", "nfet_01v8", 24, 2.5, 2),
     "out_n":       ("OUT", "stage1", "VSS", "VSS", "nfet_01v8", 40, 0.5, 4),
     "out_p":       ("OUT", "pbias", "VDD", "VDD", "pfet_01v8", 88, 2.5, 22),
 }
-RES = {"null": ("stage1", "comp", "VSS", 1, 9)}  # plus, minus, body, w, l
-CAPS = {"miller%d" % n: ("comp", "OUT", 27, 27) for n in range(1, 7)}  # top, bottom, w, l
+RES = {"null": ("stage1", "comp", "VSS", 1, 9.5)}  # plus, minus, body, w, l
+CAPS = {"miller%d" % n: ("comp", "OUT", 26.4, 26.4) for n in range(1, 4)}  # top, bottom, w, l
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IB")
 

@@ -24,16 +24,16 @@ mismatch runs.
 The first six crossings are the ones that the plan asks for. ss_hot_rc_low was added
 when an exploratory run showed it as the hardest case for the op-amp's bias devices. The
 kit refuses a tt corner with res or cap keys, so the supply crossings at tt keep
-nominal passives. Every figure in this note comes from the schematic, run on 2026-12-24
-after the op-amp took its final compensation (Rz 3 kohm, six Miller plates). The
-configuration keeps every cell on its schematic, so the device probes of the margins and
-tail benches work.
+nominal passives. Every figure from here to the Misses section comes from the schematic,
+run on 2026-12-24 with the op-amp as it now stands (26 uA in each cascode branch at tt,
+Rz 3.2 kohm, three Miller plates of 26.4 um). The configuration keeps every cell on its
+schematic, so the device probes of the margins and tail benches work.
 
 ## Crossings
 
 `make crossings` runs every block bench, the op-amp's open-loop bench, the margins bench
 and the channel's ac, func and loops benches at tt and the six crossings. It runs
-`signoff sim -j 2 benches/crossings.toml bias tia ina vmid tail_margin opamp margins ac func loops --corner tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,tt_vdd_low,tt_vdd_high`
+`signoff sim -j 2 benches/crossings.toml bias tia ina vmid tail_margin opamp margins ac func loops --corner tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low,tt_vdd_low,tt_vdd_high`
 and every figure below comes from that run on the schematic. The configuration holds the
 specification's limits on the channel's figures as rows, so signoff's row lines report a
 miss as a miss. Block figures are held by hand to the Budgets section of tatami-readout
@@ -59,71 +59,73 @@ as they stand.
 
 | corner | zt_kohm (75 to 125) | bw_mhz (>= 1) | func zt_kohm | out_peak_v | pm_tia | pm_ina_a1, a2 | pm_ina_a3 | pm_vmid (>= 55) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 99.8 | 1.71 | 99.8 | 0.398 | 108.3 | 72.3 | 98.6 | 75.0 |
-| ss_cold_rc_nominal | 96.3 | 1.63 | 96.3 | 0.384 | 100.8 | 74.4 | 95.9 | 68.5 |
-| ff_hot_vdd_low | 106.4 | 1.62 | 106.5 | 0.425 | 109.5 | 72.6 | 99.2 | 76.8 |
-| ff_hot_rc_high | 120.9 | 1.15 | 121.0 | 0.482 | 112.2 | 77.2 | 103.0 | 78.7 |
-| ss_cold_rc_low | 82.2 | 2.39 | 82.3 | 0.328 | 97.9 | 69.8 | 91.5 | 66.8 |
-| ss_hot_rc_low | 89.5 | 2.64 | 89.6 | 0.357 | 106.1 | 65.1 | 88.9 | 75.5 |
-| tt_vdd_low | 99.8 | 1.66 | 99.8 | 0.398 | 106.0 | 73.2 | 97.7 | 73.1 |
-| tt_vdd_high | 99.8 | 1.76 | 99.9 | 0.398 | 109.9 | 71.4 | 99.1 | 76.5 |
+| tt | 99.9 | 2.65 | 99.9 | 0.399 | 110.7 | 72.8 | 88.4 | 69.6 |
+| ss_cold_rc_nominal | 96.4 | 2.58 | 96.4 | 0.385 | 103.2 | 74.1 | 86.4 | 64.4 |
+| ff_hot_vdd_low | 106.5 | 2.50 | 106.6 | 0.425 | 111.8 | 73.0 | 89.0 | 71.1 |
+| ff_hot_rc_high | 121.1 | 1.78 | 121.2 | 0.483 | 112.4 | 78.8 | 92.6 | 73.8 |
+| ss_cold_rc_low | 82.3 | 3.76 | 82.3 | 0.328 | 101.9 | 68.3 | 81.9 | 61.3 |
+| ss_hot_rc_low | 89.5 | 3.98 | 89.6 | 0.357 | 111.0 | 63.3 | 81.3 | 68.2 |
+| tt_vdd_low | 99.8 | 2.59 | 99.9 | 0.398 | 108.1 | 73.5 | 87.8 | 68.1 |
+| tt_vdd_high | 99.9 | 2.70 | 99.9 | 0.399 | 112.8 | 72.2 | 88.9 | 70.8 |
 
 Every row of the specification is met at every crossing. The crossing ff_hot_rc_high (ff,
 1.62 V, 125 C, res and cap high) is harder than any locked corner for two figures. For
 comparison, the locked extremes were run at -40, 27 and 125 C with
 `signoff sim -j 2 benches/crossings.toml ac --corner ss_cold,ff_hot --at temp=-40,27,125`
-(schematic), which gives 119.1 kohm at ss_cold and 125 C and 1.18 MHz at ss_cold and
--40 C as the worst. At ff_hot_rc_high the transimpedance of 120.9 kohm leaves 3.3% to the
-125 kohm limit, and the bandwidth is 1.15 MHz. The high resistors raise Rf and the high
+(schematic), which gives 119.3 kohm at ss_cold and 125 C and 1.88 MHz at ss_cold and
+-40 C as the worst. At ff_hot_rc_high the transimpedance of 121.1 kohm leaves 3.1% to the
+125 kohm limit, and the bandwidth is 1.78 MHz. The high resistors raise Rf and the high
 capacitors raise Cf and Cc, while the bias current falls with the high resistors, so
-every pole of the path moves down at once. Both bandwidths are below the 1.64 MHz that
-the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.482 V peak at
-ff_hot_rc_high, which leaves VMID - 0.482 V = 0.328 V against the 0.2 V floor before
-offset. The smallest phase margins are at ss_cold_rc_low, where the bias current is
-highest and the capacitors are low, and all are above the 60 deg goal.
+every pole of the path moves down at once. Both bandwidths are above the 1.64 MHz that
+the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.483 V peak at
+ff_hot_rc_high, which leaves VMID - 0.483 V = 0.327 V against the 0.2 V floor before
+offset. The smallest phase margins are those of A4 at ss_cold_rc_low, where the capacitors
+are low, and of A1 and A2 in common mode at ss_hot_rc_low, where the bias current is
+highest. All are above the 60 deg goal.
 
 ### Blocks
 
 | corner | ib0 (uA) | ib4 (uA) | icell (uA) | TIA zt (kohm) | TIA bw (MHz, >= 4) | INA gain error (%, 0.5) | INA bw (MHz) | VMID error (%) | VMID zout at 100 kHz (ohm) | VMID zout peak (ohm at MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.14 | 5.07 | 55.8 | 10.00 | 4.83 | -0.21 | 1.83 | 0.001 | 12.1 | 734 at 16.8 |
-| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 4.97 | -0.24 | 1.71 | 0.002 | 14.5 | 891 at 13.3 |
-| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 4.52 | -0.24 | 1.73 | 0.000 | 13.2 | 737 at 16.8 |
-| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 3.43 | -0.40 | 1.22 | 0.001 | 23.0 | 916 at 12.6 |
-| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 6.81 | -0.15 | 2.52 | 0.002 | 7.9 | 705 at 17.8 |
-| ss_hot_rc_low | 19.65 | 9.83 | 107.9 | 8.96 | 6.41 | -0.14 | 2.91 | 0.001 | 5.6 | 517 at 26.6 |
-| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 4.82 | -0.23 | 1.76 | 0.002 | 13.2 | 784 at 15.0 |
-| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 4.84 | -0.19 | 1.89 | 0.000 | 11.2 | 690 at 17.8 |
+| tt | 10.14 | 5.07 | 55.8 | 10.00 | 5.59 | -0.13 | 3.08 | 0.001 | 7.9 | 700 at 17.8 |
+| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 5.79 | -0.16 | 2.91 | 0.003 | 9.3 | 840 at 15.0 |
+| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 5.23 | -0.16 | 2.91 | 0.002 | 8.6 | 708 at 16.8 |
+| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 4.02 | -0.22 | 2.03 | 0.002 | 15.0 | 895 at 12.6 |
+| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 7.84 | -0.13 | 4.35 | 0.003 | 5.1 | 657 at 21.1 |
+| ss_hot_rc_low | 19.65 | 9.83 | 107.9 | 8.96 | 7.25 | -0.14 | 5.03 | 0.002 | 3.7 | 472 at 29.9 |
+| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 5.59 | -0.15 | 2.97 | 0.002 | 8.6 | 749 at 16.8 |
+| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 5.60 | -0.12 | 3.17 | 0.001 | 7.3 | 658 at 18.8 |
 
 The four outputs for A0 to A3 carry the same current to four digits, so only ib0 is
 listed. The bias cell draws 55.8 uA at tt against its 70 uA, and 68.3 uA at
 ff_hot_vdd_low and 125 C, where the datasheet gives it. The INA bandwidth is that of the
 input stage and the difference stage in cascade. The budgets of 2.4 MHz and 4 MHz for the
-two stages give 1.9 MHz in cascade, which only ss_cold_rc_low meets since the sixth
-Miller plate (1.83 MHz at tt). The VMID buffer's output impedance peaks near 13 MHz to 18 MHz with the
-next stage's 10 pF, and its loop keeps 66.8 deg or more in the loops bench.
+two stages give 1.9 MHz in cascade, which every crossing meets (2.03 MHz at
+ff_hot_rc_high). The TIA meets its 4 MHz everywhere, by 0.4% at ff_hot_rc_high, where Rf
+and Cf are both high. The VMID buffer's output impedance peaks near
+13 MHz to 30 MHz with the next stage's 10 pF, and its loop keeps 61.3 deg or more in the
+loops bench.
 
 | corner | a0_db (>= 80) | gbw_mhz (>= 12) | pm_deg | least margin (mV, >= 50) | where |
 |---|---|---|---|---|---|
-| tt | 87.0 | 33.7 | 72.3 | 86.4 | A4 mir_n |
-| ss_cold_rc_nominal | 85.2 | 26.3 | 76.0 | 71.7 | A0 to A3 fold_p |
-| ff_hot_vdd_low | 84.3 | 33.3 | 72.6 | 101.5 | A4 mir_n |
-| ff_hot_rc_high | 83.3 | 25.0 | 78.2 | 90.1 | A4 mir_n |
-| ss_cold_rc_low | 86.6 | 35.8 | 70.9 | 69.9 | A0 to A3 fold_p |
-| ss_hot_rc_low | 84.5 | 51.7 | 64.4 | 7.7 | A0 to A3 ncas_source |
-| tt_vdd_low | 85.5 | 30.6 | 73.9 | 88.8 | A4 mir_n |
-| tt_vdd_high | 88.2 | 36.6 | 70.8 | 84.4 | A4 mir_n |
+| tt | 85.2 | 42.0 | 69.8 | 77.7 | A4 mir_n |
+| ss_cold_rc_nominal | 83.3 | 34.1 | 73.4 | 71.3 | A0 to A3 fold_p |
+| ff_hot_vdd_low | 82.3 | 41.3 | 69.2 | 74.8 | A4 mir_n |
+| ff_hot_rc_high | 81.2 | 29.8 | 77.5 | 67.2 | A4 mir_n |
+| ss_cold_rc_low | 84.8 | 47.9 | 66.1 | 69.6 | A0 to A3 fold_p |
+| ss_hot_rc_low | 82.1 | 69.0 | 55.1 | 54.8 | A0 to A3 ncas_source |
+| tt_vdd_low | 83.9 | 38.5 | 71.4 | 77.1 | A4 mir_n |
+| tt_vdd_high | 86.5 | 45.4 | 68.3 | 78.3 | A4 mir_n |
 
 The least margin is taken over every MOSFET of the five op-amps at the operating point
-with no signal. The device that sets it was read from the bench's margins.txt.
+with no signal. The device that sets it was read from the bench's margins.txt. The pm_deg
+column is that of the op-amp alone as a follower into 10 kohm and 10 pF, which is none of
+the channel's loops. The loops bench gives those.
 
-At ss_hot_rc_low the 50 mV margin is missed. The reference runs at 19.7 uA there, twice
-its tt value, so the ncas diode stands at 1.19 V and its PMOS current source keeps 7.7 mV
-above its Vdsat at 1.62 V. Every PMOS on pbias has the same 0.42 V of Vdsat, so the source
-can't be made easier, and the ncas diode can't be made lower without taking the mirror
-below 50 mV when cold (70 mV at tt and ff_hot, -40 C). The signal path keeps its margins
-there (mirror 244 mV, NMOS cascodes 144 mV) and every row of the specification is met. The
-miss is listed in signoff/pending.
+At ss_hot_rc_low the reference runs at 19.7 uA, twice its tt value, and the ncas diode
+stands at 1.14 V. Its PMOS current source keeps 54.8 mV above its Vdsat of 0.42 V there,
+the least of any crossing. The signal path keeps more (folding sources 96 mV, mirror and
+NMOS cascodes 194 mV).
 
 ### Margins at the locked corners
 
@@ -133,13 +135,12 @@ The margins bench was also run at the three locked corners at -40, 27 and 125 C 
 
 | corner | -40 C | 27 C | 125 C | tightest |
 |---|---|---|---|---|
-| tt | 70.4 mV | 86.4 mV | 110.5 mV | A4 mir_n |
-| ss_cold | 73.4 mV | 87.1 mV | 98.9 mV | fold_p |
-| ff_hot | 70.1 mV | 89.3 mV | 120.7 mV | A4 mir_n |
+| tt | 69.1 mV | 77.7 mV | 88.5 mV | A4 mir_n |
+| ss_cold | 71.8 mV | 79.9 mV | 90.2 mV | A4 mir_n |
+| ff_hot | 68.3 mV | 78.6 mV | 93.2 mV | A4 mir_n |
 
 A4 runs on half the bias current of A0 to A3, so its mirror sits closest to the edge when
-cold. The NMOS cascodes, which had 185 mV less than their Vdsat at ff_hot and 125 C before
-the cascode bias was redesigned, now keep 130 mV or more there.
+cold.
 
 ## Tail margin
 
@@ -151,19 +152,19 @@ extremes and `make crossings` at the rest (schematic).
 
 | corner | tail current (uA) | vds (mV) | vdsat (mV) | margin (mV, >= 100) | status |
 |---|---|---|---|---|---|
-| ss_cold | 47.7 | 184.4 | 52.5 | 132.0 | met |
-| ff_hot | 143.6 | 451.6 | 116.1 | 335.5 | met |
-| tt | 78.0 | 315.2 | 75.2 | 240.0 | met |
-| ss_cold_rc_nominal | 59.5 | 178.0 | 56.0 | 122.0 | met |
-| ff_hot_vdd_low | 96.2 | 312.1 | 102.2 | 209.9 | met |
-| ff_hot_rc_high | 74.5 | 323.9 | 94.5 | 229.4 | met |
-| ss_cold_rc_low | 79.3 | 169.4 | 61.2 | 108.2 | met |
-| ss_hot_rc_low | 150.8 | 249.5 | 120.7 | 128.8 | met |
-| tt_vdd_low | 75.1 | 237.7 | 74.7 | 163.0 | met |
-| tt_vdd_high | 80.6 | 393.2 | 75.7 | 317.5 | met |
+| ss_cold | 33.0 | 194.6 | 52.5 | 142.2 | met |
+| ff_hot | 99.0 | 468.3 | 116.1 | 352.2 | met |
+| tt | 53.8 | 327.9 | 75.2 | 252.7 | met |
+| ss_cold_rc_nominal | 41.1 | 188.4 | 56.0 | 132.4 | met |
+| ff_hot_vdd_low | 66.4 | 328.5 | 102.3 | 226.2 | met |
+| ff_hot_rc_high | 51.4 | 340.0 | 94.5 | 245.5 | met |
+| ss_cold_rc_low | 54.8 | 180.1 | 61.3 | 118.8 | met |
+| ss_hot_rc_low | 104.2 | 266.2 | 120.8 | 145.4 | met |
+| tt_vdd_low | 51.9 | 250.4 | 74.7 | 175.7 | met |
+| tt_vdd_high | 55.6 | 405.9 | 75.8 | 330.2 | met |
 
 The margin is smallest at ss_cold_rc_low, where the low resistors raise the tail current
-by two thirds over ss_cold at the same supply and temperature. It holds there by 8 mV.
+by two thirds over ss_cold at the same supply and temperature. It holds there by 18.8 mV.
 
 ## Mismatch at the extremes
 
@@ -178,10 +179,10 @@ same with `--corner ff_hot` (schematic).
 
 | figure | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | \|mean\| + 3 sigma | limit | status |
 |---|---|---|---|---|---|---|---|---|
-| offset at the INA input | ss_cold | 0.28 mV | 1.26 mV | -3.52 mV | 4.07 mV | 4.07 mV | 15 mV | met |
-| offset at the INA input | ff_hot | 0.30 mV | 1.17 mV | -3.22 mV | 3.82 mV | 3.82 mV | 15 mV | met |
-| drift at the TIA output | ss_cold | 0.07 uV/C | 0.20 uV/C | -0.53 uV/C | 0.67 uV/C | 0.67 uV/C | 20 uV/C | met |
-| drift at the TIA output | ff_hot | 0.10 uV/C | 0.38 uV/C | -1.03 uV/C | 1.23 uV/C | 1.23 uV/C | 20 uV/C | met |
+| offset at the INA input | ss_cold | -0.08 mV | 1.60 mV | -4.87 mV | 4.71 mV | 4.87 mV | 15 mV | met |
+| offset at the INA input | ff_hot | -0.07 mV | 1.42 mV | -4.33 mV | 4.18 mV | 4.33 mV | 15 mV | met |
+| drift at the TIA output | ss_cold | 0.03 uV/C | 0.28 uV/C | -0.80 uV/C | 0.86 uV/C | 0.86 uV/C | 20 uV/C | met |
+| drift at the TIA output | ff_hot | 0.07 uV/C | 0.65 uV/C | -1.87 uV/C | 2.00 uV/C | 2.00 uV/C | 20 uV/C | met |
 
 The drift bench sets its own temperatures (-40 C and 125 C), so at each corner it holds the
 corner's process, supply and passives across the whole range.
@@ -214,13 +215,13 @@ Run with `make overload`, which runs
 
 | corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak in the burst | recovery | amplitude error 20 us after | motional current change | status |
 |---|---|---|---|---|---|---|---|
-| ss_cold, -40 C | 0.436 V | 0.793 V | 4.78 mV | 1.46 us | +0.10% | +0.10% | met |
-| ff_hot, 125 C | 0.363 V | 0.969 V | 1.74 mV | 0.18 us | +0.10% | +0.10% | met |
+| ss_cold, -40 C | 0.437 V | 0.805 V | 4.17 mV | 0.30 us | +0.10% | +0.10% | met |
+| ff_hot, 125 C | 0.363 V | 0.970 V | 1.08 mV | 0.15 us | +0.10% | +0.10% | met |
 
 | corner | least cascode current before | least in the burst | cascodes back after |
 |---|---|---|---|
-| ss_cold, -40 C | 3.61 uA | 0 | 1.36 us |
-| ff_hot, 125 C | 16.9 uA | 0 | 0.05 us |
+| ss_cold, -40 C | 14.2 uA | 0 | 0.10 us |
+| ff_hot, 125 C | 48.1 uA | 0 | 0 us |
 
 The same bench was run once at tt and three crossings with
 `signoff sim -j 2 benches/crossings.toml overload --corner ff_hot_rc_high,ss_cold_rc_low,ff_hot_vdd_low,tt`
@@ -228,43 +229,30 @@ The same bench was run once at tt and three crossings with
 
 | corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak | recovery | amplitude error 20 us after | least cascode current before | cascodes back after | status |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.398 V | 0.892 V | 3.08 mV | 0.72 us | +0.11% | 8.13 uA | 0.62 us | met |
-| ff_hot_rc_high | 0.482 V | 0.799 V | 5.23 mV | 0.92 us | +0.09% | 7.30 uA | 0.82 us | met |
-| ss_cold_rc_low | 0.328 V | 0.802 V | 3.28 mV | 0.73 us | +0.10% | 7.11 uA | 0.44 us | met |
-| ff_hot_vdd_low | 0.424 V | 0.794 V | 3.30 mV | 0.51 us | +0.11% | 9.99 uA | 0.31 us | met |
+| tt | 0.398 V | 0.893 V | 2.71 mV | 0.14 us | +0.10% | 25.0 uA | 0 us | met |
+| ff_hot_rc_high | 0.483 V | 0.799 V | 3.67 mV | 0.23 us | +0.11% | 23.8 uA | 0.03 us | met |
+| ss_cold_rc_low | 0.328 V | 0.806 V | 2.76 mV | 0.16 us | +0.09% | 24.1 uA | 0 us | met |
+| ff_hot_vdd_low | 0.425 V | 0.794 V | 2.16 mV | 0.18 us | +0.10% | 31.0 uA | 0 us | met |
 
 OUT clips at every corner during the burst, while the TIA's summing node stays within
-5.3 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
+4.2 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
 20 us after the burst equals the resonator's own settling, so the channel adds no error
 that the run resolves.
 
 Every folding cascode cuts off during the burst, as expected where the folding source
-carries less than the tail current, and all are back within 1.36 us. On these figures
-the op-amp's folding current as it stands is enough for recovery at every corner run,
-with at least 18 us to spare. Note that at ss_cold the cascodes carry only 3.61 uA at
-their least with the 4 uA signal, against 8.13 uA at tt, which is the thinnest margin that
-the folding current leaves.
+carries less than the tail current, and all are back within 0.10 us. A time of 0 us means
+that no cascode was below half of its least current at the burst's end. On these figures
+the op-amp's folding current is enough for recovery at every corner run, with more than
+19 us to spare. The cascodes carry 14.2 uA at their least at ss_cold with the 4 uA signal,
+against 25.0 uA at tt.
 
 ## Misses
 
 No row of the specification is missed at any crossing, in overload or in mismatch at the
-extremes. The following figures miss a budget in the Budgets section of tatami-readout
-architecture, on the schematic. The first three are at ff_hot_rc_high (ff, 1.62 V, 125 C,
-res and cap high).
-
-- TIA closed-loop bandwidth 3.43 MHz against the budget's 4 MHz (tia bench).
-- INA bandwidth 1.22 MHz against the 1.9 MHz that the two stage budgets give in cascade
-  (ina bench). The INA misses that at every corner of the table but the two with low
-  resistors (1.83 MHz at tt).
-- Channel bandwidth 1.15 MHz against the 1.64 MHz that the bandwidth budget expects at
-  its worst (ac bench). The specification's 1 MHz is met.
-- Channel bandwidth 1.18 MHz at the locked corner ss_cold and -40 C, against the same
-  1.64 MHz (ac bench), and 1.15 MHz there with the core extracted (signoff run).
-- The op-amp's ncas current source at 7.7 mV above its Vdsat at ss_hot_rc_low, against
-  the 50 mV of the op-amp budget (margins bench).
-
-The six Miller plates that hold every loop at 60 deg on the drawn op-amp cost the
-bandwidth (doc/failures.md). The misses are listed in signoff/pending.
+extremes, and every block figure above meets its share in the Budgets section of
+tatami-readout architecture. The bandwidth budget and the 50 mV margin, both missed by
+the op-amp with six Miller plates, are now met. The note on the redesign is in Design
+failures, under Circuits.
 
 ## Supply rejection
 

@@ -85,6 +85,36 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   ss_cold, -40 C with the core extracted, against the specification's 1 MHz, and the plan's
   bandwidth budget is now missed (listed in signoff/pending).
 
+### Bandwidth and bias margin bought with noise
+- **Failed:** the six-plate op-amp missed two budgets of the plan with every row met. The channel
+  read 1.15 MHz at ss_cold, -40 C against 1.64 MHz (TIA 3.43 MHz against 4, INA 1.22 MHz against
+  1.9 at ff, 1.62 V, 125 C, res high), and the ncas current source kept 7.7 mV above its Vdsat at
+  ss, 1.62 V, 125 C with the low resistors, against 50 mV.
+- **Cause:** the first stage's real GBW, gm1/Cc, was about 9 MHz. The opamp bench's 25 MHz
+  came from the Rz zero. The six plates were there because the cascode branches carried only
+  6 uA to 9 uA, which put the mirror doublet near 16 MHz and the folding pole inside the
+  crossover of A1 and A2's common-mode loop and of A4. Holding stage1 at AC ground showed the
+  first stage's Gm flat to 3 MHz (0.71 mS at ff, 1.62 V, 125 C, res high), so the doublet did
+  not halve it below the crossover.
+- **Tried first:** (1) the tail alone lowered, with six and then three plates: A4 fell to
+  50.8 deg at ss, 1.62 V, -40 C, res low, and Rz only traded A4 against A1's common-mode loop.
+  (2) Indirect compensation into foldp: A4 unstable. (3) The 14/5 um mirror at the higher
+  current: the ncas window closed (ncas_source at -115 mV, ss, 1.62 V, 125 C, res low).
+  (4) A 28/3 um mirror: margins met, noise 3.42 pA/rtHz (schematic). (5) Bias legs halved with
+  2 um PMOS: the current ratios broke (supply 0.91 mA, A4 at 45 deg).
+- **Fix:** tail 110/1 um (55 uA at tt), folding sources 44/2.5 um (53 uA), so each cascode branch
+  carries 26 uA; mirror 24/2.5 um, cascodes 40/0.5 um, pcas diode 1.6/2 um, pcas sink 9/1 um,
+  ncas diode 0.85/2.5 um with the mirror's length; Rz 3.2 kohm and three Miller plates (4.2 pF).
+  The cell draws 229.6 uA against its 230 uA. The channel reads 1.82 MHz at ss_cold, -40 C with
+  the core extracted, the TIA 4.02 MHz and the INA 2.03 MHz at ff, 1.62 V, 125 C, res high, and
+  the least margin is 54.8 mV (ncas_source, ss, 1.62 V, 125 C, res low).
+- **Price:** the noise rose from 2.60 to 3.69 pA/rtHz at ff_hot, 125 C (extracted), which meets
+  the specification's 4 but misses the plan's 3.2. The mirror, whose gm rose with its current,
+  gives about 45% of the output noise power there. A quieter mirror needs a longer device,
+  which costs the 50 mV margin when cold, or a lower current, which costs the bandwidth and the
+  60 deg goal. Raising the tail for gm1 with the branches kept at 26 uA would take the supply
+  past its budget of 1.11 mA (1.095 mA now). The miss is listed in signoff/pending.
+
 ### No operating point with the drawn op-amp
 - **Failed:** with the op-amp taken from Magic's extraction, ngspice found no operating point in
   24 runs of the first sign-off run, stopped part way, in gmin and source stepping alike (ac and
