@@ -23,8 +23,10 @@ Xcasp_n mirror pcas foldn VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8
 * CASCODED MIRROR LOAD
 Xcasn_n mirror ncas mirn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low vgs leaves ncas room under ncas_source
 Xcasn_p stage1 ncas mirp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low vgs leaves ncas room under ncas_source
-Xmir_n mirn mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 60 um2, small gate so the doublet sits above the crossover
-Xmir_p mirp mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 60 um2, small gate so the doublet sits above the crossover
+* The mirror is lvt for its flicker noise. As nfet_01v8 at the same size and current the kit
+* gives it about 14 times more, which made the mirror half of the input noise at 100 kHz.
+Xmir_n mirn mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 60 um2, small gate so the doublet sits above the crossover
+Xmir_p mirp mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 60 um2, small gate so the doublet sits above the crossover
 
 * OUTPUT STAGE
 Xout_n OUT stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 1.7 mS at 110 uA

@@ -36,8 +36,8 @@ MOS = {
     "casp_n":      ("mirror", "pcas", "foldn", "VDD", "pfet_01v8_lvt", 40, 0.5, 4),
     "casn_n":      ("mirror", "ncas", "mirn", "VSS", "nfet_01v8", 40, 0.5, 4),
     "casn_p":      ("stage1", "ncas", "mirp", "VSS", "nfet_01v8", 40, 0.5, 4),
-    "mir_n":       ("mirn", "mirror", "VSS", "VSS", "nfet_01v8", 24, 2.5, 2),
-    "mir_p":       ("mirp", "mirror", "VSS", "VSS", "nfet_01v8", 24, 2.5, 2),
+    "mir_n":       ("mirn", "mirror", "VSS", "VSS", "nfet_01v8_lvt", 24, 2.5, 2),
+    "mir_p":       ("mirp", "mirror", "VSS", "VSS", "nfet_01v8_lvt", 24, 2.5, 2),
     "out_n":       ("OUT", "stage1", "VSS", "VSS", "nfet_01v8", 40, 0.5, 4),
     "out_p":       ("OUT", "pbias", "VDD", "VDD", "pfet_01v8", 88, 2.5, 22),
 }

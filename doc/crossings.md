@@ -26,8 +26,9 @@ when an exploratory run showed it as the hardest case for the op-amp's bias devi
 kit refuses a tt corner with res or cap keys, so the supply crossings at tt keep
 nominal passives. Every figure from here to the Misses section comes from the schematic,
 run on 2026-12-24 with the op-amp as it now stands (26 uA in each cascode branch at tt,
-Rz 3.2 kohm, three Miller plates of 26.4 um). The configuration keeps every cell on its
-schematic, so the device probes of the margins and tail benches work.
+Rz 3.2 kohm, three Miller plates of 26.4 um, the mirror on nfet_01v8_lvt). The
+configuration keeps every cell on its schematic, so the device probes of the margins and
+tail benches work.
 
 ## Crossings
 
@@ -59,14 +60,14 @@ as they stand.
 
 | corner | zt_kohm (75 to 125) | bw_mhz (>= 1) | func zt_kohm | out_peak_v | pm_tia | pm_ina_a1, a2 | pm_ina_a3 | pm_vmid (>= 55) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 99.9 | 2.65 | 99.9 | 0.399 | 110.7 | 72.8 | 88.4 | 69.6 |
-| ss_cold_rc_nominal | 96.4 | 2.58 | 96.4 | 0.385 | 103.2 | 74.1 | 86.4 | 64.4 |
-| ff_hot_vdd_low | 106.5 | 2.50 | 106.6 | 0.425 | 111.8 | 73.0 | 89.0 | 71.1 |
-| ff_hot_rc_high | 121.1 | 1.78 | 121.2 | 0.483 | 112.4 | 78.8 | 92.6 | 73.8 |
-| ss_cold_rc_low | 82.3 | 3.76 | 82.3 | 0.328 | 101.9 | 68.3 | 81.9 | 61.3 |
-| ss_hot_rc_low | 89.5 | 3.98 | 89.6 | 0.357 | 111.0 | 63.3 | 81.3 | 68.2 |
-| tt_vdd_low | 99.8 | 2.59 | 99.9 | 0.398 | 108.1 | 73.5 | 87.8 | 68.1 |
-| tt_vdd_high | 99.9 | 2.70 | 99.9 | 0.399 | 112.8 | 72.2 | 88.9 | 70.8 |
+| tt | 99.9 | 2.65 | 99.9 | 0.399 | 110.5 | 72.8 | 88.3 | 69.6 |
+| ss_cold_rc_nominal | 96.4 | 2.58 | 96.4 | 0.385 | 103.2 | 74.2 | 86.5 | 64.5 |
+| ff_hot_vdd_low | 106.5 | 2.50 | 106.6 | 0.426 | 111.7 | 73.0 | 89.0 | 71.4 |
+| ff_hot_rc_high | 121.1 | 1.78 | 121.2 | 0.484 | 112.4 | 79.0 | 92.7 | 74.1 |
+| ss_cold_rc_low | 82.3 | 3.76 | 82.3 | 0.329 | 102.0 | 68.4 | 81.9 | 61.3 |
+| ss_hot_rc_low | 89.5 | 3.99 | 89.6 | 0.358 | 110.8 | 63.0 | 81.0 | 68.1 |
+| tt_vdd_low | 99.8 | 2.59 | 99.9 | 0.399 | 108.0 | 73.5 | 87.7 | 68.2 |
+| tt_vdd_high | 99.9 | 2.70 | 99.9 | 0.399 | 112.7 | 72.2 | 88.8 | 70.9 |
 
 Every row of the specification is met at every crossing. The crossing ff_hot_rc_high (ff,
 1.62 V, 125 C, res and cap high) is harder than any locked corner for two figures. For
@@ -77,8 +78,8 @@ comparison, the locked extremes were run at -40, 27 and 125 C with
 125 kohm limit, and the bandwidth is 1.78 MHz. The high resistors raise Rf and the high
 capacitors raise Cf and Cc, while the bias current falls with the high resistors, so
 every pole of the path moves down at once. Both bandwidths are above the 1.64 MHz that
-the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.483 V peak at
-ff_hot_rc_high, which leaves VMID - 0.483 V = 0.327 V against the 0.2 V floor before
+the bandwidth budget expects at its worst. At 1.62 V, OUT swings 0.484 V peak at
+ff_hot_rc_high, which leaves VMID - 0.484 V = 0.326 V against the 0.2 V floor before
 offset. The smallest phase margins are those of A4 at ss_cold_rc_low, where the capacitors
 are low, and of A1 and A2 in common mode at ss_hot_rc_low, where the bias current is
 highest. All are above the 60 deg goal.
@@ -87,14 +88,14 @@ highest. All are above the 60 deg goal.
 
 | corner | ib0 (uA) | ib4 (uA) | icell (uA) | TIA zt (kohm) | TIA bw (MHz, >= 4) | INA gain error (%, 0.5) | INA bw (MHz) | VMID error (%) | VMID zout at 100 kHz (ohm) | VMID zout peak (ohm at MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.14 | 5.07 | 55.8 | 10.00 | 5.59 | -0.13 | 3.08 | 0.001 | 7.9 | 700 at 17.8 |
-| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 5.79 | -0.16 | 2.91 | 0.003 | 9.3 | 840 at 15.0 |
-| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 5.23 | -0.16 | 2.91 | 0.002 | 8.6 | 708 at 16.8 |
-| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 4.02 | -0.22 | 2.03 | 0.002 | 15.0 | 895 at 12.6 |
-| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 7.84 | -0.13 | 4.35 | 0.003 | 5.1 | 657 at 21.1 |
-| ss_hot_rc_low | 19.65 | 9.83 | 107.9 | 8.96 | 7.25 | -0.14 | 5.03 | 0.002 | 3.7 | 472 at 29.9 |
-| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 5.59 | -0.15 | 2.97 | 0.002 | 8.6 | 749 at 16.8 |
-| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 5.60 | -0.12 | 3.17 | 0.001 | 7.3 | 658 at 18.8 |
+| tt | 10.14 | 5.07 | 55.8 | 10.00 | 5.59 | -0.13 | 3.08 | 0.001 | 7.9 | 699 at 17.8 |
+| ss_cold_rc_nominal | 8.06 | 4.03 | 44.3 | 9.65 | 5.79 | -0.16 | 2.91 | 0.003 | 9.3 | 838 at 15.0 |
+| ff_hot_vdd_low | 12.42 | 6.22 | 68.3 | 10.67 | 5.24 | -0.16 | 2.91 | 0.002 | 8.6 | 704 at 16.8 |
+| ff_hot_rc_high | 9.60 | 4.81 | 52.8 | 12.14 | 4.02 | -0.22 | 2.03 | 0.002 | 15.0 | 888 at 12.6 |
+| ss_cold_rc_low | 10.75 | 5.38 | 59.1 | 8.24 | 7.84 | -0.13 | 4.35 | 0.003 | 5.1 | 656 at 21.1 |
+| ss_hot_rc_low | 19.65 | 9.83 | 107.9 | 8.96 | 7.25 | -0.14 | 5.04 | 0.002 | 3.7 | 473 at 29.9 |
+| tt_vdd_low | 9.91 | 4.96 | 54.5 | 10.00 | 5.59 | -0.15 | 2.98 | 0.002 | 8.6 | 748 at 16.8 |
+| tt_vdd_high | 10.36 | 5.18 | 57.1 | 10.00 | 5.60 | -0.12 | 3.18 | 0.001 | 7.3 | 657 at 18.8 |
 
 The four outputs for A0 to A3 carry the same current to four digits, so only ib0 is
 listed. The bias cell draws 55.8 uA at tt against its 70 uA, and 68.3 uA at
@@ -108,14 +109,14 @@ loops bench.
 
 | corner | a0_db (>= 80) | gbw_mhz (>= 12) | pm_deg | least margin (mV, >= 50) | where |
 |---|---|---|---|---|---|
-| tt | 85.2 | 42.0 | 69.8 | 77.7 | A4 mir_n |
-| ss_cold_rc_nominal | 83.3 | 34.1 | 73.4 | 71.3 | A0 to A3 fold_p |
-| ff_hot_vdd_low | 82.3 | 41.3 | 69.2 | 74.8 | A4 mir_n |
-| ff_hot_rc_high | 81.2 | 29.8 | 77.5 | 67.2 | A4 mir_n |
-| ss_cold_rc_low | 84.8 | 47.9 | 66.1 | 69.6 | A0 to A3 fold_p |
-| ss_hot_rc_low | 82.1 | 69.0 | 55.1 | 54.8 | A0 to A3 ncas_source |
-| tt_vdd_low | 83.9 | 38.5 | 71.4 | 77.1 | A4 mir_n |
-| tt_vdd_high | 86.5 | 45.4 | 68.3 | 78.3 | A4 mir_n |
+| tt | 85.3 | 41.9 | 69.9 | 82.9 | A4 mir_n |
+| ss_cold_rc_nominal | 83.3 | 34.1 | 73.5 | 71.3 | A0 to A3 fold_p |
+| ff_hot_vdd_low | 82.4 | 41.2 | 69.3 | 84.5 | A4 mir_n |
+| ff_hot_rc_high | 81.4 | 29.7 | 77.8 | 75.9 | A4 mir_n |
+| ss_cold_rc_low | 84.9 | 47.9 | 66.2 | 69.5 | A0 to A3 fold_p |
+| ss_hot_rc_low | 82.1 | 68.2 | 55.3 | 54.8 | A0 to A3 ncas_source |
+| tt_vdd_low | 83.9 | 38.4 | 71.5 | 82.2 | A4 mir_n |
+| tt_vdd_high | 86.5 | 45.2 | 68.4 | 83.6 | A4 mir_n |
 
 The least margin is taken over every MOSFET of the five op-amps at the operating point
 with no signal. The device that sets it was read from the bench's margins.txt. The pm_deg
@@ -124,8 +125,8 @@ the channel's loops. The loops bench gives those.
 
 At ss_hot_rc_low the reference runs at 19.7 uA, twice its tt value, and the ncas diode
 stands at 1.14 V. Its PMOS current source keeps 54.8 mV above its Vdsat of 0.42 V there,
-the least of any crossing. The signal path keeps more (folding sources 96 mV, mirror and
-NMOS cascodes 194 mV).
+the least of any crossing. The signal path keeps more (folding sources 96 mV, the NMOS
+cascode on the mirror's diode side 96 mV, the mirror 210 mV).
 
 ### Margins at the locked corners
 
@@ -135,12 +136,12 @@ The margins bench was also run at the three locked corners at -40, 27 and 125 C 
 
 | corner | -40 C | 27 C | 125 C | tightest |
 |---|---|---|---|---|
-| tt | 69.1 mV | 77.7 mV | 88.5 mV | A4 mir_n |
-| ss_cold | 71.8 mV | 79.9 mV | 90.2 mV | A4 mir_n |
-| ff_hot | 68.3 mV | 78.6 mV | 93.2 mV | A4 mir_n |
+| tt | 72.2 mV | 82.9 mV | 98.4 mV | A4 mir_n |
+| ss_cold | 72.9 mV | 84.6 mV | 99.0 mV | A0 to A3 fold_p (-40 C), A4 mir_n |
+| ff_hot | 71.7 mV | 84.5 mV | 100.3 mV | A4 mir_n, A0 to A3 casn_n (125 C) |
 
-A4 runs on half the bias current of A0 to A3, so its mirror sits closest to the edge when
-cold.
+A4 runs on half the bias current of A0 to A3, so its mirror sits closest to the edge
+wherever the folding sources leave more.
 
 ## Tail margin
 
@@ -179,10 +180,10 @@ same with `--corner ff_hot` (schematic).
 
 | figure | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | \|mean\| + 3 sigma | limit | status |
 |---|---|---|---|---|---|---|---|---|
-| offset at the INA input | ss_cold | -0.08 mV | 1.60 mV | -4.87 mV | 4.71 mV | 4.87 mV | 15 mV | met |
-| offset at the INA input | ff_hot | -0.07 mV | 1.42 mV | -4.33 mV | 4.18 mV | 4.33 mV | 15 mV | met |
-| drift at the TIA output | ss_cold | 0.03 uV/C | 0.28 uV/C | -0.80 uV/C | 0.86 uV/C | 0.86 uV/C | 20 uV/C | met |
-| drift at the TIA output | ff_hot | 0.07 uV/C | 0.65 uV/C | -1.87 uV/C | 2.00 uV/C | 2.00 uV/C | 20 uV/C | met |
+| offset at the INA input | ss_cold | 0.06 mV | 1.64 mV | -4.87 mV | 4.98 mV | 4.98 mV | 15 mV | met |
+| offset at the INA input | ff_hot | 0.06 mV | 1.45 mV | -4.27 mV | 4.40 mV | 4.40 mV | 15 mV | met |
+| drift at the TIA output | ss_cold | -0.03 uV/C | 0.30 uV/C | -0.94 uV/C | 0.88 uV/C | 0.94 uV/C | 20 uV/C | met |
+| drift at the TIA output | ff_hot | -0.09 uV/C | 0.81 uV/C | -2.53 uV/C | 2.34 uV/C | 2.53 uV/C | 20 uV/C | met |
 
 The drift bench sets its own temperatures (-40 C and 125 C), so at each corner it holds the
 corner's process, supply and passives across the whole range.
@@ -215,12 +216,12 @@ Run with `make overload`, which runs
 
 | corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak in the burst | recovery | amplitude error 20 us after | motional current change | status |
 |---|---|---|---|---|---|---|---|
-| ss_cold, -40 C | 0.437 V | 0.805 V | 4.17 mV | 0.30 us | +0.10% | +0.10% | met |
-| ff_hot, 125 C | 0.363 V | 0.970 V | 1.08 mV | 0.15 us | +0.10% | +0.10% | met |
+| ss_cold, -40 C | 0.437 V | 0.805 V | 4.51 mV | 0.27 us | +0.10% | +0.10% | met |
+| ff_hot, 125 C | 0.363 V | 0.970 V | 1.17 mV | 0.17 us | +0.10% | +0.10% | met |
 
 | corner | least cascode current before | least in the burst | cascodes back after |
 |---|---|---|---|
-| ss_cold, -40 C | 14.2 uA | 0 | 0.10 us |
+| ss_cold, -40 C | 14.2 uA | 0 | 0.12 us |
 | ff_hot, 125 C | 48.1 uA | 0 | 0 us |
 
 The same bench was run once at tt and three crossings with
@@ -229,18 +230,18 @@ The same bench was run once at tt and three crossings with
 
 | corner | settled amplitude | OUT - VMID peak in the burst | V(IIN) - V(VMID) peak | recovery | amplitude error 20 us after | least cascode current before | cascodes back after | status |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.398 V | 0.893 V | 2.71 mV | 0.14 us | +0.10% | 25.0 uA | 0 us | met |
-| ff_hot_rc_high | 0.483 V | 0.799 V | 3.67 mV | 0.23 us | +0.11% | 23.8 uA | 0.03 us | met |
-| ss_cold_rc_low | 0.328 V | 0.806 V | 2.76 mV | 0.16 us | +0.09% | 24.1 uA | 0 us | met |
-| ff_hot_vdd_low | 0.425 V | 0.794 V | 2.16 mV | 0.18 us | +0.10% | 31.0 uA | 0 us | met |
+| tt | 0.398 V | 0.893 V | 2.76 mV | 0.13 us | +0.10% | 25.0 uA | 0 us | met |
+| ff_hot_rc_high | 0.483 V | 0.799 V | 3.81 mV | 0.27 us | +0.11% | 23.8 uA | 0.01 us | met |
+| ss_cold_rc_low | 0.328 V | 0.806 V | 4.84 mV | 0.17 us | +0.09% | 24.1 uA | 0 us | met |
+| ff_hot_vdd_low | 0.425 V | 0.794 V | 2.27 mV | 0.18 us | +0.10% | 31.0 uA | 0 us | met |
 
 OUT clips at every corner during the burst, while the TIA's summing node stays within
-4.2 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
+4.9 mV of VMID. A0 therefore holds its loop and only the INA saturates. The amplitude error
 20 us after the burst equals the resonator's own settling, so the channel adds no error
 that the run resolves.
 
 Every folding cascode cuts off during the burst, as expected where the folding source
-carries less than the tail current, and all are back within 0.10 us. A time of 0 us means
+carries less than the tail current, and all are back within 0.12 us. A time of 0 us means
 that no cascode was below half of its least current at the burst's end. On these figures
 the op-amp's folding current is enough for recovery at every corner run, with more than
 19 us to spare. The cascodes carry 14.2 uA at their least at ss_cold with the 4 uA signal,

@@ -115,6 +115,26 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   60 deg goal. Raising the tail for gm1 with the branches kept at 26 uA would take the supply
   past its budget of 1.11 mA (1.095 mA now). The miss is listed in signoff/pending.
 
+### Channel noise over its budget after the bandwidth redesign
+- **Failed:** with 26 uA in the cascode branches the channel read 3.69 pA/rtHz at ff_hot, 125 C
+  (3.59 at tt, 3.50 at ss_cold) against the plan's 3.2, and its spectrum still fell from 100 kHz
+  to 1 MHz (3.05 pA/rtHz there), so flicker noise was a large share at 100 kHz.
+- **Cause:** per-device .noise of the op-amp as a follower on its bias cell (schematic, ff_hot,
+  125 C, 15.3 nV/rtHz at 100 kHz) gave the nfet_01v8 mirror 64% of the noise power, 46% of it
+  flicker. The input pair gave 24% and the folding sources 12%.
+- **Tried first:** (1) mirror 48/5 um, four times the gate at the same W/L, with the ncas diode at
+  1.7/5 um: 3.21 pA/rtHz, but A4 fell to 48.8 deg at ff_hot, -40 C and the least margin to
+  50.6 mV. (2) Mirror 34/3.5 um: 3.39 pA/rtHz. (3) Mirror 24/5 um with the ncas diode at
+  0.85/5 um: 3.17 pA/rtHz, but ncas_source sat 161 mV below its Vdsat at ss, 1.62 V, 125 C, res
+  low and casn_p 41 mV below at ff_hot, 125 C.
+- **Fix:** the mirror is nfet_01v8_lvt at the same 24/2.5 um, whose flicker is about 14 times
+  lower at the same size and bias. The channel reads 2.95, 2.90 and 3.02 pA/rtHz at tt, ss_cold
+  and ff_hot, 125 C with the core extracted, and flicker is 7% to 13% of the noise power at
+  100 kHz. The price is the diode-side NMOS cascode's margin, about 100 mV lower (96 mV at least).
+  The op-amp's own input noise stays above its 12 nV/rtHz budget at tt (13.1) and ss_cold (14.8),
+  where thermal noise of the pair, the mirror and the folding sources sets it; that miss is
+  listed in signoff/pending.
+
 ### No operating point with the drawn op-amp
 - **Failed:** with the op-amp taken from Magic's extraction, ngspice found no operating point in
   24 runs of the first sign-off run, stopped part way, in gmin and source stepping alike (ac and
