@@ -140,8 +140,9 @@ Review of the first schematic
 -----------------------------
 
 The first schematic was read as a netlist and run at the corners and crossings. Findings 14
-to 16 are repaired in the circuit. Their figures come from the runs named in each row, on the
-schematic unless the row says extracted.
+to 16 are repaired in the circuit, 17 in the benches and the datasheet, and 18 in the model
+and the datasheet. Their figures come from the runs named in each row, on the schematic
+unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -158,11 +159,12 @@ schematic unless the row says extracted.
      - ff, 1.98 V, 125 C: the 1/8 um ncas diode sits at 1.55 V and casn_p has 185 mV less
        than its Vdsat; ss, 1.62 V, 125 C, res high: the diode's current source in triode
      - minor
-     - mirror 14/5 um, cascodes 20/0.5 um, ncas diode 1.4/5 um with the mirror's length;
-       Rz 3 kohm and six Miller plates to keep the loops at 60 deg on the drawn op-amp
-     - the margins bench in ``make crossings`` and at the locked corners (every MOSFET of
-       the five op-amps, 69.9 mV or more, doc/crossings.md); the ncas current source at
-       ss, 1.62 V, 125 C with low resistors keeps 7.7 mV and is listed in signoff/pending; the phase-margin rows and their 60 deg goals
+     - cascode branches at 26 uA (tail 55 uA, folding sources 53 uA), lvt mirror 24/2.5 um,
+       cascodes 40/0.5 um, ncas diode 0.85/2.5 um with the mirror's length; Rz 3.2 kohm and
+       three Miller plates
+     - the margins bench in ``make crossings`` and at the locked corners: every MOSFET of the
+       five op-amps keeps 54.8 mV or more (ncas_source at ss, 1.62 V, 125 C, res low,
+       doc/crossings.md); the phase-margin rows and their 60 deg goals
    * - 15
      - The reference starts late when cold
      - 1 ms ramp: half the reference current only at 1.46 V at -40 C, at every process corner
@@ -174,5 +176,87 @@ schematic unless the row says extracted.
      - The folding current is below the tail current
      - 53 uA a folding source against an 88 uA tail at tt, so a cascode cuts off in slew
      - minor
-     - none needed: OUT recovers from a 40 uA burst within 1.5 us
+     - the tail is now 55 uA and each folding source 53 uA, for the bandwidth, so the
+       cascodes carry 26 uA at tt; OUT recovers from a 40 uA burst within 0.3 us
      - ``make overload`` at ss_cold -40 C and ff_hot 125 C, recorded in doc/crossings.md
+   * - 17
+     - A drive referenced to VSS turns VMID's ripple into signal
+     - (OUT - VMID)/VDD at 100 kHz: -12 dB with the drive referenced to VSS, -31 dB referenced
+       to VMID (tt); VMID's ripple sees the TIA's noise gain 1 + Rf/Zs while REF follows VMID
+       with gain 1
+     - serious for a user
+     - every bench drives the resonator and the REF replica from a copy of VMID that does not
+       load the pin (the drive amplifier's reference input); the datasheet states the rule
+       and gives the supply rejection both ways
+     - ``make psrr`` with the core extracted: -12.2 dB referenced to VSS and -32.2 dB to VMID
+       at 100 kHz at tt, -30.9 dB at worst (ff_hot); 1 kHz and 1 MHz in the datasheet
+   * - 18
+     - The channel's phase at 100 kHz moves the detected resonance
+     - -2.3 deg (ff_hot) to -5.0 deg (ss_cold); at Q = 10,000 a phase-zero detector reads
+       tan(phase)/2Q, 2 to 4.4 ppm
+     - minor
+     - the model sweeps the resonance at every corner and prints resonance_error; the
+       datasheet gives the phase at 100 kHz at every corner
+     - the model bench in ``signoff run signoff/channel.toml`` (extracted core): -3.06 ppm at
+       tt, -4.22 ppm at ss_cold, -2.22 ppm at ff_hot; ``make resonance`` on the transistors
+       at tt: -2.97 ppm
+
+Review of the work that follows
+-------------------------------
+
+One reviewer read the specification, the plan and the work items that follow against the
+circuit as it stood, and confirmed each case with a short run. Every finding is repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - A start-up supply bound held by a goal turns CI red
+     - a goal on a bench figure ends in "this run measured no figure" and a failed sign-off;
+       goals read only rows' figures
+     - serious
+     - a project row, startup_supply, holds the firing supply at 1.35 V or less at -40, 27
+       and 125 C
+     - ``signoff run signoff/channel.toml``: 1.23 V at worst (ss_cold, -40 C)
+   * - 20
+     - The completion conditions forbade the pending rows that misses need
+     - crossing or overload misses must stand in signoff/pending, rows shown out of reach
+       leave the verdict open, and the bias budget of 70 uA can't hold at ff_hot
+     - serious
+     - misses are listed with their reasons; the bias budget bounds tt and 27 C only
+     - signoff/pending, printed by CI; the bias bench reads 55.8 uA at tt, 27 C
+       (``make crossings``)
+   * - 21
+     - The op-amp's gain row did not say where its load returns
+     - 10 kohm to VSS at ss, -40 C: OUT can't reach mid-supply and the gain collapses
+     - minor
+     - the opamp bench returns its 10 kohm to VDD/2
+     - ``signoff run signoff/opamp.toml`` (extracted): a0 81.3 dB at worst (ss_cold, 125 C)
+   * - 22
+     - An overload through the resonator can't recover in 20 us
+     - at Q = 50 the motional current decays with a 159 us time constant and is still about
+       35 uA 20 us after the burst
+     - minor
+     - the burst comes from a source beside the resonator (1 Mohm in parallel with 2 pF)
+     - ``make overload`` at ss_cold, -40 C and ff_hot, 125 C (doc/crossings.md)
+   * - 23
+     - Offset and drift move onto the extracted core
+     - with layout keys every bench simulates the extracted netlist, while the specification
+       names the schematic for these two rows
+     - minor
+     - accepted as stricter, and the README says so
+     - ``signoff run signoff/channel.toml``: offset 4.26 mV, drift 1.16 uV/C (extracted core)
+   * - 24
+     - The model's offsets were not from block simulations
+     - offsets from gm ratios and matching constants are not block runs at the corner
+     - minor
+     - the model bench runs 32 op-amp followers on eight bias cells under the kit's
+       mismatch with a fixed seed, at each corner
+     - the model bench: vos_in_mv 4.04 at tt against the offset row's 4.26 mV

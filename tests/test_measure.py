@@ -11,13 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
-
-
-def write_table(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+from tables import write_table  # noqa: E402
 
 
 def single_pole(freq, gain, pole):

@@ -36,39 +36,57 @@ that the specification names for them.
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
-| transimpedance | 75 to 125 kohm | 99.8 | 119.1 / 83.5 | ss_cold 125 C / ff_hot -40 C | met |
-| bandwidth | >= 1 MHz | 1.65 | 1.15 | ss_cold -40 C | met |
-| function_typical | 75 to 125 kohm | 99.8 | 99.8 | tt | met |
-| function_corners | 75 to 125 kohm | 99.8 | 119.1 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 4.34 | 4.34 | tt | met |
-| cmrr, 20 samples a corner | >= 60 dB | 71.1 | 69.4 | ss_cold | met |
-| noise at 125 C | <= 4 pA/rtHz | 2.50 | 2.60 | ff_hot | met |
-| supply_current | <= 1.4 mA | 1.06 | 1.06 | tt | met |
-| pm_tia | >= 55 deg | 105.6 | 101.0 | ff_hot -40 C | met |
-| pm_ina_a1 | >= 55 deg | 69.0 | 62.8 | ff_hot 125 C | met |
-| pm_ina_a2 | >= 55 deg | 69.0 | 62.8 | ff_hot 125 C | met |
-| pm_ina_a3 | >= 55 deg | 98.2 | 89.8 | ff_hot 125 C | met |
-| pm_vmid | >= 55 deg | 73.8 | 69.7 | ff_hot -40 C | met |
+| transimpedance | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
+| bandwidth | >= 1 MHz | 2.56 | 1.82 | ss_cold -40 C | met |
+| function_typical | 75 to 125 kohm | 99.9 | 99.9 | tt | met |
+| function_corners | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
+| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 4.26 | 4.26 | tt | met |
+| cmrr, 20 samples a corner | >= 60 dB | 66.7 | 65.0 | ss_cold | met |
+| noise at 125 C | <= 4 pA/rtHz | 2.95 | 3.02 | ff_hot | met |
+| supply_current | <= 1.4 mA | 1.10 | 1.10 | tt | met |
+| pm_tia | >= 55 deg | 108.7 | 103.2 | ss_cold -40 C | met |
+| pm_ina_a1 | >= 55 deg | 69.9 | 61.6 | ff_hot 125 C | met |
+| pm_ina_a2 | >= 55 deg | 69.9 | 61.6 | ff_hot 125 C | met |
+| pm_ina_a3 | >= 55 deg | 88.3 | 82.6 | ff_hot 125 C | met |
+| pm_vmid | >= 55 deg | 68.9 | 63.2 | ff_hot -40 C | met |
 | startup | >= 3 uA | 10.1 | 6.46 | ss_cold -40 C | met |
 | startup_supply (project row) | <= 1.35 V | 0.89 | 1.23 | ss_cold -40 C | met |
-| model_agreement | within 5% | | | | pending, no model yet |
-| drift (stretch), 30 samples | within 20 uV/C | 0.88 | 0.88 | tt | met |
-| thd (stretch, model) | <= -50 dB | | | | pending, no model yet |
-| resonance_error (stretch, model) | reported | | | | pending, no model yet |
+| model_agreement | within 5% | -0.04 | -0.05 | ss_cold | met |
+| drift (stretch), 30 samples | within 20 uV/C | 1.16 | 1.16 | tt | met |
+| thd (stretch, model) | <= -50 dB | -65.7 | -54.8 | ss_cold | met |
+| resonance_error (stretch, model) | reported | -3.06 ppm | -4.22 ppm | ss_cold | reported |
 
 The phase-margin rows hold more than one loop. pm_ina_a1 and pm_ina_a2 are the smallest of
 each op-amp probed alone and of A1 and A2 probed together in common and differential mode.
 pm_vmid is the smaller of A4 with and without 10 pF on the VMID pin. The project also holds
 every loop to 60 deg as a goal of its own. startup_supply is the project's own row: the
 supply at which the reference reaches half its current on a 1 ms ramp. Everything still open
-is listed in signoff/pending, which CI prints.
+is listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.md) gives every
+figure at every corner, with the supply rejection, the swing and the model beside the
+transistors.
+
+## Model
+
+`python3 -m model` is the channel's model, run by signoff as the command bench `model` at each
+corner. It simulates its blocks there through the run's own header and netlist: the op-amp's
+open-loop gain, output impedance and input noise, Rf and Cf from tia_fb's admittance, the
+array's seven resistors from DC, the VMID divider's noise and 32 op-amp followers under the
+kit's mismatch with a fixed seed. It fits A(s) as a rational function and builds
+Zt(s) = Rf/(1 + s Rf Cf) T0(s) G12 T12(s) G3 T3(s), each T = L/(1 + L), with each op-amp
+taken as a Norton source into its own load. From it come the bandwidth, the noise by source,
+the offset, THD (each op-amp's input error from the transistor channel's DC transfer, as a
+distortion current through the op-amp's output impedance over 1 + L) and the resonance
+sweep at Q = 10,000 with the feedthrough and its REF replica. The same command simulates the
+transistor channel at 100 kHz, and model_agreement is the in-phase part of the model's
+relative error, so a channel of the wrong sign reads -200%. One module for each part is in
+model/, with its block decks in model/decks/.
 
 The drawn cells are each signed off alone, on their extracted netlists at the same three
 corners and temperatures (`signoff run signoff/opamp.toml` and `signoff/ina_res.toml`).
 
 | cell | area | configuration and row | worst |
 |---|---|---|---|
-| opamp | 14335 um^2 (79.3 um x 180.9 um) | opamp.toml, open-loop gain at DC >= 80 dB into 10 kohm and 10 pF | 83.2 dB, ss_cold 125 C |
+| opamp | 11434 um^2 (76.5 um x 149.5 um) | opamp.toml, open-loop gain at DC >= 80 dB into 10 kohm and 10 pF | 81.3 dB, ss_cold 125 C |
 | ina_res | 8707 um^2 (84.2 um x 103.1 um) | ina_res.toml, R3/R2 and 1 + 2 R1/Rg within 0.5% | 2.000 and 5.000 |
 | bias | 4730 um^2 (136.7 um x 34.6 um) | opamp.toml, drawn so that the op-amp's bench runs on drawn cells only | |
 
@@ -85,7 +103,10 @@ benches at the typical corner and prints their figures. `make test` runs the tes
 project's own code. Both install what they import (numpy and pytest for Python 3, klayout
 for $PYTHON_EXE) on their first run. `make signoff` runs every configuration in signoff/, as
 CI does. `make crossings`, `make overload` and `make mismatch` are the longer runs outside
-CI, and `make plots` redraws the layout PNGs.
+CI, and `make plots` redraws the layout PNGs. `make psrr`, `make thd` and `make resonance` run
+the datasheet's benches on the extracted core, which no row uses, and `make swing` the output
+swing on the schematic. `make datasheet` then draws the datasheet's plots from the last whole
+run of signoff/channel.toml and from those runs (doc/plots.py, with matplotlib).
 
 The benches are plain ngspice decks in benches/, around the cells in cells/. Each one
 writes its vectors, and benches/measure.py turns them into figures. Every bench prints the
@@ -101,8 +122,8 @@ layouts are klayout.db scripts in layout/, one for each drawn cell, writing buil
   PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
   signoff/pending.
 - ngspice 45, Magic, netgen and KLayout, and the SKY130 kit (sky130A under PDK_ROOT).
-- Python 3 with numpy and pytest, and $PYTHON_EXE (default /opt/eda/bin/python3) with the
-  klayout module for the layout scripts.
+- Python 3 with numpy and pytest (matplotlib for the plots), and $PYTHON_EXE (default
+  /opt/eda/bin/python3) with the klayout module for the layout scripts.
 
 CI (`bash .ci/run`) installs what it uses, runs `make test`, builds the layouts and the
 extracted op-amp from source, prints signoff/pending and then runs `signoff run` on each

@@ -247,6 +247,27 @@ the op-amp's folding current is enough for recovery at every corner run, with mo
 19 us to spare. The cascodes carry 14.2 uA at their least at ss_cold with the 4 uA signal,
 against 25.0 uA at tt.
 
+## Output swing
+
+The swing bench (benches/swing.sp) is the channel bench with a DC current into IIN in place
+of the resonator's signal, swept from 0 to +12 uA and from 0 to -12 uA in 0.02 uA steps, each
+side out from zero so that the sweep never starts with OUT at a rail. The measurement fits
+OUT - VMID against the current within 1 uA of zero for the DC transimpedance, then walks out
+from zero on each side to where OUT falls 1% short of that line, and gives OUT - VMID there.
+`make swing` runs it at tt, ss_cold, ff_hot and ff at 1.62 V and 125 C (schematic).
+
+| corner | zt_dc_kohm | swing above VMID | swing below VMID |
+|---|---|---|---|
+| tt | 99.92 | 0.786 V | 0.888 V |
+| ss_cold | 109.71 | 0.686 V | 0.684 V |
+| ff_hot | 90.98 | 0.884 V | 0.963 V |
+| ff_hot_vdd_low | 106.59 | 0.718 V | 0.785 V |
+
+The least swing, 0.68 V at ss_cold, is 6.2 uA at that corner's transimpedance, 1.5 times the
+4 uA peak of the linear range. OUT is the largest swing in the channel (A1's and A2's outputs
+each carry a quarter of it and the TIA's output a tenth), so A3's output stage sets the figure,
+and it shrinks with the supply and with the slow corner's thresholds.
+
 ## Misses
 
 No row of the specification is missed at any crossing, in overload or in mismatch at the
@@ -269,28 +290,30 @@ The psrr bench (benches/psrr.sp) is the channel bench with an AC ripple of 1 on 
 behind its 1 ohm, Q = 1000 and no input. One deck makes two AC runs, with the drive's
 return tied to VSS and then to VMID, and prints (OUT - VMID)/VDD in dB at 1 kHz, 100 kHz and
 1 MHz for each. It also prints VMID's own ripple, V(VMID)/VDD. `make psrr` runs it at tt,
-ss_cold and ff_hot (schematic).
+ss_cold and ff_hot with the core extracted (signoff/channel.toml), as the datasheet quotes it;
+the figures below are from that run on 2026-12-24.
 
 | corner | drive | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|
-| tt | VSS | -62.1 dB | -12.2 dB | -25.0 dB |
-| tt | VMID | -66.4 dB | -33.7 dB | -26.1 dB |
-| ss_cold | VSS | -61.9 dB | -12.8 dB | -26.8 dB |
-| ss_cold | VMID | -65.9 dB | -36.3 dB | -27.5 dB |
-| ff_hot | VSS | -62.1 dB | -11.7 dB | -23.6 dB |
-| ff_hot | VMID | -66.4 dB | -31.8 dB | -25.1 dB |
-| tt | V(VMID)/VDD | -6.0 dB | -12.4 dB | -31.6 dB |
-| ss_cold | V(VMID)/VDD | -6.0 dB | -13.8 dB | -33.7 dB |
+| tt | VSS | -60.3 dB | -12.2 dB | -23.8 dB |
+| tt | VMID | -63.0 dB | -32.2 dB | -24.9 dB |
+| ss_cold | VSS | -59.0 dB | -12.7 dB | -24.8 dB |
+| ss_cold | VMID | -60.9 dB | -33.8 dB | -25.5 dB |
+| ff_hot | VSS | -60.9 dB | -11.7 dB | -22.9 dB |
+| ff_hot | VMID | -63.9 dB | -30.9 dB | -24.4 dB |
+| tt | V(VMID)/VDD | -6.0 dB | -12.4 dB | -31.5 dB |
+| ss_cold | V(VMID)/VDD | -6.0 dB | -13.8 dB | -33.4 dB |
 | ff_hot | V(VMID)/VDD | -6.0 dB | -11.1 dB | -29.6 dB |
 
-Referencing the drive to VMID gains 20 dB to 24 dB at 100 kHz. Away from resonance Zs is that
+Referencing the drive to VMID gains 19 dB to 21 dB at 100 kHz. Away from resonance Zs is that
 of the resonator's capacitors, so the reference matters little at 1 kHz and 1 MHz.
 
 What is left at 100 kHz still comes largely from VMID's ripple, because Cp returns IIN to
 VSS and the TIA gives VMID's ripple a noise gain of 1 + s Rf Cp (0.13 at OUT for each volt
 on VMID). A one-off run of the psrr deck at tt with 1 uF in place of the next stage's 10 pF
-on VMID (schematic) read -41.5 dB at 100 kHz with the drive on VMID, and an unchanged
--26.7 dB at 1 MHz, where the op-amps' own supply rejection sets the figure.
+on VMID (extracted core, a copy of the project with that one line changed) read -39.4 dB at
+100 kHz with the drive on VMID, and -26.0 dB at 1 MHz, where the op-amps' own supply
+rejection sets the figure.
 
 VMID carries half of the supply's ripple at 1 kHz at every corner, since the divider's
 filter does not act yet. The channel rejects it because OUT is read against VMID, but a
@@ -299,28 +322,29 @@ VMID divider would mend this and the 100 kHz figure together. It is not made her
 
 ## Long transistor runs
 
-These runs sit outside CI and take the channel at tt on the schematic, since the benches are
-in benches/crossings.toml, which keeps every cell on its schematic.
+These runs sit outside CI and take the channel at tt with the core extracted
+(signoff/channel.toml, `make thd` and `make resonance`), run on 2026-12-24.
 
 ### Harmonic distortion
 
 The thd bench (benches/thd.sp) is the func bench's set-up, with Q = 50, 4 uA peak of
 motional current at 100 kHz and REF from the antiphase drive. It runs 1.6 ms with a 10 ns
 step and keeps the last 210 us. The measurement resamples OUT - VMID at 256 points a cycle
-over the last 20 whole cycles and takes harmonics 2 to 9 over the fundamental. Halving the
-step to 5 ns moved no harmonic by more than 0.01 dB. The largest bin between the harmonics
+over the last 20 whole cycles and takes harmonics 2 to 9 over the fundamental. In an earlier
+run on the schematic, before the op-amp's redesign, halving the step to 5 ns moved no
+harmonic by more than 0.01 dB; that check was not repeated on the extracted core. The largest bin between the harmonics
 lies next to the fundamental, where the resonator's settling leaks.
 
-| figure | tt (`make thd`, schematic) |
+| figure | tt (`make thd`, extracted core) |
 |---|---|
-| thd_db | -66.2 dB |
+| thd_db | -69.4 dB |
 | out_amp_v | 0.399 V |
-| h2_db, h3_db | -66.6 dB, -76.3 dB |
+| h2_db, h3_db | -69.9 dB, -79.4 dB |
 | floor_db | -95.3 dB |
-| ngspice analysis time | 88 s |
+| ngspice analysis time | 94 s |
 
 The second harmonic dominates. The THD row of the specification (-50 dB at most) judges the
-model, and the transistors read 16 dB below it at tt.
+model, and the transistors read 19 dB below it at tt.
 
 ### Detected resonance
 
@@ -330,13 +354,13 @@ Q = 10,000, vdrv at ac 1 and vdrvb at ac -1, both referenced to VMID, and sweeps
 OUT - VMID against the drive's source voltage falls through zero, linearly between points,
 and compares it with the resonator's own f0, 100 kHz from its w0.
 
-| figure | tt (`make resonance`, schematic) |
+| figure | tt (`make resonance`, extracted core) |
 |---|---|
-| f0_hz | 99999.59 Hz |
-| f0_err_ppm | -4.06 ppm |
-| slope_deg_per_hz | -11.37 deg/Hz |
-| ngspice analysis time | 0.49 s |
+| f0_err_ppm | -2.97 ppm (f0_hz prints 1e+05 to five figures) |
+| slope_deg_per_hz | -11.41 deg/Hz |
+| ngspice analysis time | 0.62 s |
 
-The error is the channel's own phase at 100 kHz. The transimpedance lags by 4.64 deg there
-(ac bench, tt), and the crossing moves to where the resonator's current leads by as much,
-tan(4.64 deg)/(2 Q) below f0, which is -4.09 ppm for the Q of 9925 that the slope gives.
+The error is the channel's own phase at 100 kHz. The transimpedance lags by 3.39 deg there
+(ac bench, tt, extracted core), and the crossing moves to where the resonator's current leads
+by as much, tan(3.39 deg)/(2 Q) below f0, which is -2.97 ppm for the Q of 9955 that the slope
+gives.
