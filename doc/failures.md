@@ -135,6 +135,33 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   where thermal noise of the pair, the mirror and the folding sources sets it; that miss is
   listed in signoff/pending.
 
+### Op-amp input noise over its budget
+- **Failed:** the op-amp's input noise at 100 kHz and 125 C, as a follower on its bias cell into
+  10 kohm and 10 pF, reads 13.1 nV/rtHz at tt and 14.8 at ss_cold against the plan's
+  12 nV/rtHz (11.2 at ff_hot), while the channel meets its own budget of 3.2 pA/rtHz.
+- **Cause:** per-device .noise at tt, 125 C (schematic) shares the noise power about equally
+  between the input pair (35%), the mirror (35%) and the folding sources (30%), thermal noise
+  three quarters of it. At ss_cold the resistors are high, and the beta multiplier's current,
+  1/(mu Cox R^2), and with it the pair's gm in weak inversion, falls with them.
+- **Tried:** one-off decks of the op-amp as a follower on its bias cell at 125 C (schematic,
+  figures at tt and then at ss_cold; the decks are not kept):
+  (1) the PMOS sources (pbias diode, folding sources, ncas source, output source) at l = 5 um
+  with the same W, gm/Id 4.6 down to 3.1: 12.40 and 14.05 nV/rtHz, but the folding sources
+  sit 8 mV below their Vdsat at tt. (2) The same sources at twice the area and the same W/L, for
+  their flicker noise: 12.70 and 14.44. (3) That and the mirror at 48/5 um with the ncas diode
+  at 1.7/5 um: 12.36 and 14.14; the mirror of that size cost A4 its phase margin in the channel
+  before (Channel noise over its budget after the bandwidth redesign). (4) The tail at 150/1 um
+  (75 uA at tt) with the folding sources unchanged, which costs no supply current but takes
+  the cascode branches from 26 to 15.5 uA: 10.1 and 11.4 nV/rtHz, within the budget, and the
+  channel's bandwidth rose to 2.30 MHz at ss_cold; but in a copy of the project with that
+  tail, `signoff sim benches/crossings.toml tia ina loops ac` read A4 at 50.9 deg and A1 and
+  A2's common-mode loop at 56.3 deg at ss, 1.62 V, -40 C, res low, below the 55 deg of the
+  pm_vmid row and the 60 deg goal. A tail of 140/1 um read 12.05 nV/rtHz at ss_cold, still over.
+- **Outcome:** within the supply budget the op-amp's noise is bought with the branch current
+  that A4's and the common-mode loop's phase margins need, the trade that the bandwidth
+  redesign above settled the other way. The op-amp stays as it is, 13.1 and 14.8 nV/rtHz at
+  tt and ss_cold, and the miss stays listed in signoff/pending with these figures.
+
 ### No operating point with the drawn op-amp
 - **Failed:** with the op-amp taken from Magic's extraction, ngspice found no operating point in
   24 runs of the first sign-off run, stopped part way, in gmin and source stepping alike (ac and
