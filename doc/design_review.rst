@@ -4,8 +4,10 @@ Design review
 The plan was reviewed twice before design work, by reading the specification, the plan
 and the kit's models, with hand calculation and no simulation. The first schematic was then
 reviewed by running it. Each finding below has its
-failing case, severity, fix and the bench, row or run that now covers it. Figures quoted
-as covered come from ``signoff run signoff/channel.toml`` on the schematic, 2026-12-24.
+failing case, severity, fix and the bench, row or run that now covers it. The failing cases
+are the figures of the reviews. Figures quoted as covered come from ``signoff run
+signoff/channel.toml`` on 2026-12-24, with the drawn core (the op-amp and the INA's resistor
+array) extracted and the rest from schematics, unless the row names another run.
 
 First review
 ------------
@@ -45,7 +47,8 @@ First review
      - serious
      - A3 swings to 0.2 V of each rail; OUT range VMID +- 0.56 V; function_corners at
        -40, 27 and 125 C
-     - function_corners row, met at every corner and temperature
+     - function_corners row, met at every corner and temperature; the swing bench
+       (``make swing``, schematic) reads 0.684 V at least on either side of VMID, at ss_cold
    * - 4
      - A dead reference passes the benches
      - a zero-state reference draws about 0.01 mA and passes supply_current; optran's
@@ -60,27 +63,30 @@ First review
      - 60 deg at tt becomes 52 to 55 deg when GBW rises and the 10 pF pole does not
      - serious
      - design 60 deg at the worst corner; output gm >= 1.1 mS
-     - pm_ina_a3 at three temperatures (71.1 deg worst, ff_hot 125 C) and the 60 deg goal
+     - pm_ina_a3 at three temperatures (82.6 deg worst, ff_hot 125 C) and the 60 deg goal
    * - 6
      - res_high_po narrows at ff
      - ff, res high, 125 C: Rf at w = 0.35 um gives 124.8 kohm against 125
      - minor
      - Rf drawn at w = 1.41 um
-     - tia_fb uses w = 1.41 um; the crossing run is not built yet (``crossings`` in
-       signoff/pending)
+     - tia_fb uses w = 1.41 um; ``make crossings`` reads 121.1 kohm at ff, 1.62 V, 125 C,
+       res high (schematic, doc/crossings.md)
    * - 7
      - Noise budget missed the low-resistor corner, A0's 1/Rm term and VMID
      - ff_hot at 125 C with Rf 9.05 kohm: 3.17 pA/rtHz against 2.9 budgeted
      - minor
      - budget 3.2 pA/rtHz; divider pole below 80 kHz
-     - noise row at 125 C at every corner (2.54 pA/rtHz worst); the divider's 28.8 pF
+     - noise row at 125 C at every corner (3.02 pA/rtHz worst, ff_hot); the divider's 28.8 pF
        behind 100 kohm puts its pole at 55 kHz at tt
    * - 8
      - Offset budget left out the folded loads
      - 15 um^2 loads add 1.74 mV an op-amp
      - minor
      - folding and mirror devices W L >= 60 um^2 at gm/Id <= 8
-     - opamp sizes (100 and 70 um^2); offset row, 30 samples (3.59 mV)
+     - opamp sizes: folding sources 110 um^2 at gm/Id 6.2, the mirror 60 um^2 at gm/Id 12.1
+       (tt, 27 C, a one-off follower deck on the schematic), over the fix's 8 and listed in
+       signoff/pending; the op-amp's sigma(Vos) is 0.76 mV at tt (model bench, 32 followers)
+       against 1.3 mV; offset row, 30 samples (4.26 mV)
    * - 9
      - Mismatch transients could fill CI's time
      - 95 channel transients of 1 ms, about 33 min on 8 cores
@@ -98,8 +104,9 @@ First review
      - lvt threshold about 0.53 V at ss and -40 C; the tail has 60 to 90 mV at VMID - 0.2 V
      - minor
      - input range VMID - 0.1 V to VMID + 0.2 V; an overload run records recovery
-     - the op-amp's tail is 160/1 um for a low Vdsat; the overload run and a bench of the
-       tail's margin are not built yet (``overload`` in signoff/pending)
+     - the tail_margin bench keeps the tail 142 mV above its Vdsat at ss_cold and 119 mV at
+       least (ss, 1.62 V, -40 C, res low); ``make overload`` records recovery at ss_cold and
+       ff_hot (schematic, doc/crossings.md)
 
 Second review
 -------------
@@ -123,8 +130,9 @@ Second review
      - serious
      - the loops bench also probes A1 and A2 together in common and differential mode,
        and pm_ina_a1 and pm_ina_a2 print the smallest margin found; 60 deg budget
-     - loops bench; pm_ina_a1 and pm_ina_a2 rows (66.9 deg worst, ff_hot -40 C) and their
-       60 deg goals
+     - loops bench; pm_ina_a1 and pm_ina_a2 rows (61.6 deg worst, the common-mode loop at
+       ff_hot 125 C; at tt A1 alone 111.1 deg at 17.4 MHz and the common-mode loop 69.9 deg
+       at 32.8 MHz) and their 60 deg goals
    * - 13
      - The VMID pin has no capacitance limit, and A4's margin was checked without the
        next stage
@@ -133,8 +141,8 @@ Second review
      - serious
      - VMID pin capacitance up to 10 pF; every bench places 10 pF on VMID; A4 holds
        60 deg with and without it
-     - every bench's fixture; pm_vmid is the smaller of both cases (65.0 deg worst, tt
-       -40 C) and its 60 deg goal
+     - every bench's fixture; pm_vmid is the smaller of both cases (63.2 deg worst, ff_hot
+       -40 C; at tt 101.6 deg without the 10 pF and 68.9 deg with it) and its 60 deg goal
 
 Review of the first schematic
 -----------------------------

@@ -61,7 +61,11 @@ each op-amp probed alone and of A1 and A2 probed together in common and differen
 pm_vmid is the smaller of A4 with and without 10 pF on the VMID pin. The project also holds
 every loop to 60 deg as a goal of its own. startup_supply is the project's own row: the
 supply at which the reference reaches half its current on a 1 ms ramp. Everything still open
-is listed in signoff/pending, which CI prints. The datasheet (doc/datasheet.md) gives every
+is listed in signoff/pending, which CI prints. Every row is met. Two block budgets of the plan
+are missed and stay listed there with their recorded attempts (doc/failures.md): the
+op-amp's input noise, 13.1 and 14.8 nV/rtHz at tt and ss_cold, 125 C, against 12, and the
+mirror's gm/Id of 12.1 against the 8 that the offset budget asks of the loads, while the
+channel's noise and offset budgets that they serve are met. The datasheet (doc/datasheet.md) gives every
 figure at every corner, with the supply rejection, the swing and the model beside the
 transistors.
 
@@ -129,5 +133,5 @@ CI (`bash .ci/run`) installs what it uses, runs `make test`, builds the layouts 
 extracted op-amp from source, prints signoff/pending and then runs `signoff run` on each
 configuration in signoff/, so that the verdict comes last.
 
-CI took 1 min 47 s of wall time on 8 cores in a clean clone on 2026-12-24, against the 30
+CI took 2 min 26 s of wall time on 8 cores in a clean clone on 2026-12-24, against the 30
 minutes that CI aims at.

@@ -162,6 +162,30 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   redesign above settled the other way. The op-amp stays as it is, 13.1 and 14.8 nV/rtHz at
   tt and ss_cold, and the miss stays listed in signoff/pending with these figures.
 
+### Mirror above the loads' gm/Id of the offset budget
+- **Failed:** the op-amp budget asks for the folded loads at gm/Id 8 or less, so that each
+  op-amp's offset is its input pair's. The folding sources run at 6.2 at tt, 27 C, but the
+  mirror, nfet_01v8_lvt 24/2.5 um at 26 uA, runs at 12.1 (17.6 at ss, 1.62 V, -40 C, res high).
+  The offset that the rule serves is met: sigma(Vos) of the op-amp is 0.76 mV at tt, 0.81 mV at
+  ss_cold and 0.70 mV at ff_hot against 1.3 mV (model bench, 32 followers), and the channel's
+  offset row reads 4.26 mV.
+- **Cause:** the cascode branches carry 26 uA for the bandwidth budget, and the mirror's gate is
+  kept small so that its doublet stays above the loops' crossovers. A lower gm/Id at that
+  current needs a longer mirror, and the ncas diode, drawn with the mirror's length so that
+  the cascode bias tracks it, then rises with it.
+- **Tried:** one-off decks of the op-amp as a follower on its bias cell (schematic; mirror
+  gm/Id at tt, 27 C, then the least margin at ff, 1.98 V, 125 C, res low and at ss, 1.62 V,
+  125 C, res low, where the same deck reads the present op-amp's ncas source at 17.9 mV):
+  (1) mirror and ncas diode at l = 5 um (24/5 and 0.85/5): gm/Id 8.8, casn_p 63 mV below its
+  Vdsat at ff and the ncas source 188 mV below at ss. (2) At l = 7.5 um: gm/Id 7.2, casn_p
+  219 mV below at ff. (3) Mirror 12/5 um with the ncas diode at 0.85/5: gm/Id 6.2, casn_p 63 mV
+  below at ff and the ncas source 188 mV below at ss. The longer mirrors of the noise work (48/5
+  and 34/3.5 um, Channel noise over its budget after the bandwidth redesign) cost A4 its
+  phase margin or the 50 mV margin as well.
+- **Outcome:** the rule needs a cascode bias that does not follow the mirror's length, which is
+  a redesign of the bias branch against the 50 mV margin at every crossing. The mirror stays at
+  gm/Id 12.1, with the offset budget met, and the miss is listed in signoff/pending.
+
 ### No operating point with the drawn op-amp
 - **Failed:** with the op-amp taken from Magic's extraction, ngspice found no operating point in
   24 runs of the first sign-off run, stopped part way, in gmin and source stepping alike (ac and
