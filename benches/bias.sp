@@ -4,7 +4,9 @@ rsup vsup vdd 1
 vcell vdd vdd_bias 0    $ ammeter in the bias cell's supply
 
 * BIAS
-xbias vdd_bias 0 ib0 ib1 ib2 ib3 ib4 bias
+xbias vdd_bias 0 en ib0 ib1 ib2 ib3 ib4 bias
+ven en_drv 0 {vdd}
+ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 cw_ib0 ib0 0 20f    $ wire
 cw_ib1 ib1 0 20f    $ wire
 cw_ib2 ib2 0 20f    $ wire

@@ -8,7 +8,7 @@
 rsup vsup vdd 1
 
 * CHANNEL AND LOADS
-xdut vdd 0 iin ref out vmid channel
+xdut vdd 0 iin ref out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 channel
 cout out 0 10p
 cnext vmid 0 10p    $ next stage's input on the VMID pin
 
@@ -22,3 +22,5 @@ rdrv drvs drv 50
 rdrvb drvbs drvb 50
 rref vmid ref 1k    $ REF bias from the VMID pin, no DC current
 cref drvb ref 5p    $ replica of Cft from the antiphase drive, Cref Rref = Cft Rf
+
+.include mode_pins.spice

@@ -4,13 +4,16 @@ ina cmrr bench: differential over common-mode gain at DC, with bias, TIA and VMI
 .include $ROOT/cells/ina.spice
 .include $ROOT/cells/vmid.spice
 .include $ROOT/benches/resonator.spice
+.include $ROOT/benches/mode_pins.spice
 
 * INA DRIVEN FROM THE BENCH, THE REST OF THE CHANNEL AS BUILT
-.subckt ina_bench VDD VSS IIN INM INP OUT VMID
-xbias VDD VSS IB0 IB1 IB2 IB3 IB4 bias
+.subckt ina_bench VDD VSS IIN INM INP OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 bias
 xtia VDD VSS IIN VMID TIA_OUT IB0 tia
 xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
-xvmid VDD VSS VMID IB4 vmid
+xvmid VDD VSS EN VMID IB4 vmid
+xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
+xpull VDD VSS EN OUT VMID TIA_OUT pulldown
 cw_tia TIA_OUT VSS 30f    $ wire
 cw_vmid VMID VSS 80f      $ wire
 cw_ref INP VSS 20f        $ wire, REF in the channel
@@ -20,11 +23,13 @@ cw_ib1 IB1 VSS 20f        $ wire
 cw_ib2 IB2 VSS 20f        $ wire
 cw_ib3 IB3 VSS 20f        $ wire
 cw_ib4 IB4 VSS 20f        $ wire
+cw_trim IIN VSS 30f       $ wire
+cw_en EN VSS 60f          $ wire
 .ends ina_bench
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 iin inm inp out vmid ina_bench
+xdut vdd 0 iin inm inp out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ina_bench
 cout out 0 10p
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}

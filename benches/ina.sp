@@ -3,10 +3,10 @@ INA block bench: differential gain at 100 kHz and -3 dB bandwidth into 10 pF, wi
 .include $ROOT/cells/vmid.spice
 
 * INA WITH ITS BIAS AND VMID
-.subckt ina_block VDD VSS INM INP OUT VMID
-xbias VDD VSS VSS IB1 IB2 IB3 IB4 bias    $ IB0 feeds the TIA, absent here
+.subckt ina_block VDD VSS INM INP OUT VMID EN
+xbias VDD VSS EN VSS IB1 IB2 IB3 IB4 bias    $ IB0 feeds the TIA, absent here
 xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
-xvmid VDD VSS VMID IB4 vmid
+xvmid VDD VSS EN VMID IB4 vmid
 cw_tia INM VSS 30f     $ wire
 cw_ref INP VSS 20f     $ wire
 cw_vmid VMID VSS 80f   $ wire
@@ -19,7 +19,9 @@ cw_ib4 IB4 VSS 20f     $ wire
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 inm inp out vmid ina_block
+xdut vdd 0 inm inp out vmid en ina_block
+ven en_drv 0 {vdd}
+ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 cout out 0 10p
 cnext vmid 0 10p
 

@@ -2,10 +2,11 @@ channel loops bench: Tian's probe at each op-amp output, in place
 .param q=1000
 .include $ROOT/benches/resonator.spice
 .include $ROOT/benches/nodeset.spice
+.include $ROOT/benches/mode_pins.spice
 
 * THE CHANNEL'S WIRING, FROM THE SAME LEAF CELLS, WITH A PROBE AT EACH OP-AMP OUTPUT
-.subckt channel_loops VDD VSS IIN REF OUT VMID
-xbias VDD VSS IB0 IB1 IB2 IB3 IB4 bias
+.subckt channel_loops VDD VSS IIN REF OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 bias
 
 * tia
 xa0 VDD VSS VMID IIN drv_a0 IB0 opamp
@@ -31,11 +32,15 @@ cw_o1 O1 VSS 20f
 cw_o2 O2 VSS 20f
 
 * vmid
-xdiv VDD VSS MID vmid_div
+xdiv VDD VSS EN MID vmid_div
 xa4 VDD VSS MID VMID drv_a4 IB4 opamp
 vp_a4 VMID drv_a4 dc 0 ac 0
 ip_a4 0 VMID dc 0 ac 0
 cw_mid MID VSS 10f
+
+* trim and power-down
+xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
+xpull VDD VSS EN OUT VMID TIA_OUT pulldown
 
 * channel wires
 cw_tia TIA_OUT VSS 30f
@@ -47,11 +52,13 @@ cw_ib1 IB1 VSS 20f
 cw_ib2 IB2 VSS 20f
 cw_ib3 IB3 VSS 20f
 cw_ib4 IB4 VSS 20f
+cw_trim IIN VSS 30f
+cw_en EN VSS 60f
 .ends channel_loops
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 iin ref out vmid channel_loops
+xdut vdd 0 iin ref out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 channel_loops
 cout out 0 10p
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}

@@ -5,10 +5,10 @@ TIA block bench: transimpedance at 100 kHz and -3 dB bandwidth, resonator at IIN
 .include $ROOT/benches/resonator.spice
 
 * TIA WITH ITS BIAS, VMID AND NEXT STAGE
-.subckt tia_block VDD VSS IIN VMID
-xbias VDD VSS IB0 IB1 VSS VSS IB4 bias    $ IB2 and IB3 feed A2 and A3, absent here
+.subckt tia_block VDD VSS IIN VMID EN
+xbias VDD VSS EN IB0 IB1 VSS VSS IB4 bias    $ IB2 and IB3 feed A2 and A3, absent here
 xtia VDD VSS IIN VMID TIA_OUT IB0 tia
-xvmid VDD VSS VMID IB4 vmid
+xvmid VDD VSS EN VMID IB4 vmid
 xa1 VDD VSS TIA_OUT A1_OUT A1_OUT IB1 opamp    $ A1's input, its loop closed as a follower
 cw_tia TIA_OUT VSS 30f    $ wire
 cw_vmid VMID VSS 80f      $ wire
@@ -19,7 +19,9 @@ cw_ib4 IB4 VSS 20f        $ wire
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 iin vmid tia_block
+xdut vdd 0 iin vmid en tia_block
+ven en_drv 0 {vdd}
+ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}
 rdrv drv drvref 50    $ drive returned to the copy of VMID

@@ -2,16 +2,18 @@ VMID block bench: V(VMID) - VDD/2 and the buffer's output impedance with the nex
 .include $ROOT/cells/vmid.spice
 
 * BUFFER WITH ITS DIVIDER AND BIAS
-.subckt vmid_block VDD VSS VMID
-xbias VDD VSS VSS VSS VSS VSS IB4 bias    $ IB0 to IB3 feed A0 to A3, absent here
-xvmid VDD VSS VMID IB4 vmid
+.subckt vmid_block VDD VSS VMID EN
+xbias VDD VSS EN VSS VSS VSS VSS IB4 bias    $ IB0 to IB3 feed A0 to A3, absent here
+xvmid VDD VSS EN VMID IB4 vmid
 cw_vmid VMID VSS 80f    $ wire
 cw_ib4 IB4 VSS 20f      $ wire
 .ends vmid_block
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 vmid vmid_block
+xdut vdd 0 vmid en vmid_block
+ven en_drv 0 {vdd}
+ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 cnext vmid 0 10p
 itest 0 vmid dc 0 ac 1    $ AC current into the VMID pin
 .nodeset v(vmid)={vdd/2}

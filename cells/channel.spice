@@ -1,8 +1,10 @@
-.subckt channel VDD VSS IIN REF OUT VMID
-xbias VDD VSS IB0 IB1 IB2 IB3 IB4 bias
+.subckt channel VDD VSS IIN REF OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 bias
 xtia VDD VSS IIN VMID TIA_OUT IB0 tia
 xina VDD VSS TIA_OUT REF VMID OUT IB1 IB2 IB3 ina
-xvmid VDD VSS VMID IB4 vmid
+xvmid VDD VSS EN VMID IB4 vmid
+xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
+xpull VDD VSS EN OUT VMID TIA_OUT pulldown
 
 * WIRE LOADS
 cw_tia TIA_OUT VSS 30f    $ wire, A0 to A1
@@ -14,4 +16,6 @@ cw_ib1 IB1 VSS 20f        $ wire
 cw_ib2 IB2 VSS 20f        $ wire
 cw_ib3 IB3 VSS 20f        $ wire
 cw_ib4 IB4 VSS 20f        $ wire
+cw_trim IIN VSS 30f       $ wire, DAC output to the summing node
+cw_en EN VSS 60f          $ wire, EN to the four cells it switches
 .ends channel

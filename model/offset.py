@@ -24,10 +24,10 @@ def deck(cells=BIAS_CELLS):
     """Followers into 10 kohm and 10 pF; a short regular netlist typed out here."""
     lines = ["model block: op-amp offsets under mismatch, followers on their own bias cells",
              ".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST", "",
-             "vsup vdd 0 {vdd}", "vmid mid 0 {vdd/2}"]
+             "vsup vdd 0 {vdd}", "vmid mid 0 {vdd/2}", "ven en_drv 0 {vdd}", "ren en_drv en 1k"]
     probes = []
     for cell in range(cells):
-        lines.append(f"xbias{cell} vdd 0 ib{cell}_0 ib{cell}_1 ib{cell}_2 ib{cell}_3 0 bias")
+        lines.append(f"xbias{cell} vdd 0 en ib{cell}_0 ib{cell}_1 ib{cell}_2 ib{cell}_3 0 bias")
         for output in range(4):
             name = f"{cell}_{output}"
             lines += [f"xamp{name} vdd 0 mid out{name} out{name} ib{name} opamp",

@@ -25,8 +25,9 @@ vout out 0 {vdd/2 + 0.014}
 vvr vr 0 {vdd/2}
 
 * VMID DIVIDER
-xdiv div_vdd 0 mid vmid_div
+xdiv div_vdd 0 div_en mid vmid_div
 vdiv div_vdd 0 dc {vdd} ac 0
+vdiv_en div_en 0 {vdd}
 
 .control
 op

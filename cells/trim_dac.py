@@ -1,0 +1,93 @@
+"""Types out cells/trim_dac.spice, whose string and tree are too regular to write by hand."""
+import pathlib
+
+BITS = 7
+TAPS = 2 ** BITS
+RT_UNITS = 25
+
+# DEVICES
+SEGMENT = "sky130_fd_pr__res_high_po w=0.69 l=3.125"
+RT_UNIT = "sky130_fd_pr__res_high_po w=0.69 l=105.05"
+GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16"
+GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
+INV_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+INV_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+EN_N = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
+EN_P = "sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
+
+
+def node(level, index):
+    """Tree node: level 0 are the string's taps, level BITS is the output of the tree."""
+    if level == 0:
+        return f"s{index}"
+    if level == BITS:
+        return "tap"
+    return f"t{level}_{index}"
+
+
+def inverters():
+    lines = ["* GATE DRIVES", "* Each pin drives one side of its level directly and the other through its own inverter."]
+    for bit in range(BITS - 1, -1, -1):
+        lines.append(f"XMinv_n{bit} T{bit}_b T{bit} VSS VSS {INV_N}")
+        lines.append(f"XMinv_p{bit} T{bit}_b T{bit} VDD VDD {INV_P}")
+    lines.append("XMinv_nen EN_b EN VSS VSS " + INV_N)
+    lines.append("XMinv_pen EN_b EN VDD VDD " + INV_P)
+    return lines
+
+
+def string():
+    lines = ["", "* STRING",
+             "* 128 segments of 2 kohm, 7 uA at 1.8 V. The middle tap is MID, so code 1000000 injects",
+             "* nothing and the string's own supply ripple stays out of IIN at that code.",
+             f"XMen_n s0 EN VSS VSS {EN_N} $ about 0.3 kohm, under a sixth of a segment",
+             f"XMen_p s{TAPS} EN_b VDD VDD {EN_P} $ about 0.3 kohm, matches the NMOS end"]
+    for segment in range(TAPS):
+        top = "MID" if segment + 1 == TAPS // 2 else f"s{segment + 1}"
+        bottom = "MID" if segment == TAPS // 2 else f"s{segment}"
+        lines.append(f"XRs{segment} {bottom} {top} VSS {SEGMENT}")
+    return lines
+
+
+def tree():
+    lines = ["", "* TREE",
+             "* Seven transmission gates in series, each about 0.75 kohm at ss, 1.62 V, -40 C with the tap",
+             "* at mid-supply, so the tree stays under 1% of Rt. The NMOS is 0.25 um long because at 0.15 um",
+             "* it leaks ten times more across an open gate at ff and 125 C."]
+    for level in range(BITS):
+        bit = level
+        for index in range(TAPS >> (level + 1)):
+            out = node(level + 1, index)
+            for side in (0, 1):
+                source = node(level, 2 * index + side)
+                if source == f"s{TAPS // 2}":
+                    source = "MID"
+                on_n = f"T{bit}" if side else f"T{bit}_b"
+                on_p = f"T{bit}_b" if side else f"T{bit}"
+                name = f"{level}_{2 * index + side}"
+                lines.append(f"XMn{name} {out} {on_n} {source} VSS {GATE_N}")
+                lines.append(f"XMp{name} {out} {on_p} {source} VDD {GATE_P}")
+    return lines
+
+
+def output_resistor():
+    lines = ["", "* RT",
+             "* 25 units of 50 kohm, 1.25 Mohm, the same res_high_po as Rf so that Rf/Rt holds over",
+             "* temperature and process. Split in units so that only half a unit's body sits on IIN."]
+    for unit in range(RT_UNITS):
+        start = "tap" if unit == 0 else f"rt{unit}"
+        end = "OUT" if unit == RT_UNITS - 1 else f"rt{unit + 1}"
+        lines.append(f"XRt{unit} {start} {end} VSS {RT_UNIT}")
+    return lines
+
+
+def netlist():
+    pins = " ".join(f"T{bit}" for bit in range(BITS - 1, -1, -1))
+    lines = ["* Typed out by cells/trim_dac.py. Edit the script and run it again, not this file.",
+             f".subckt trim_dac VDD VSS EN {pins} MID OUT", ""]
+    lines += inverters() + string() + tree() + output_resistor()
+    lines += ["", ".ends trim_dac", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    pathlib.Path(__file__).with_suffix(".spice").write_text(netlist())
