@@ -9,7 +9,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from measure import F_SIGNAL, MeasureError, read_table, resonator_f0  # noqa: E402
+from large_signal import resonator_f0  # noqa: E402
+from reading import F_SIGNAL, MeasureError, read_table  # noqa: E402
 
 CORNERS = (("tt", 27), ("ss_cold", -40), ("ff_hot", 125))
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}

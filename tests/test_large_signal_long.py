@@ -8,7 +8,9 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import large_signal  # noqa: E402
 import measure  # noqa: E402
+from reading import MeasureError  # noqa: E402
 from tables import write_table  # noqa: E402
 
 
@@ -44,7 +46,7 @@ def write_psrr(folder, drive, psrr, ripple):
 def test_psrr_reads_each_drive_from_its_own_run(tmp_path):
     write_psrr(str(tmp_path), "vss", complex(0, -0.25), complex(0.5, 0))
     write_psrr(str(tmp_path), "vmid", complex(0.01, 0), complex(0.1, 0))
-    figures = measure.bench_psrr(str(tmp_path))
+    figures = large_signal.bench_psrr(str(tmp_path))
     assert figures["psrr_vss_100k_db"] == pytest.approx(-12.04, abs=0.01)
     assert figures["psrr_vmid_1k_db"] == pytest.approx(-40.0, abs=0.01)
     assert figures["psrr_vmid_1meg_db"] == pytest.approx(-40.0, abs=0.01)
@@ -56,7 +58,7 @@ def test_psrr_follows_the_frequency(tmp_path):
     for drive in ("vss", "vmid"):
         rows = [[f, 1e-3 * f / 1e3, 0.0, 1.0, 0.0] for f in freq]
         write_table(str(tmp_path / f"psrr_{drive}.dat"), ["frequency", "psrr", "psrr", "ripple", "ripple"], rows)
-    figures = measure.bench_psrr(str(tmp_path))
+    figures = large_signal.bench_psrr(str(tmp_path))
     assert figures["psrr_vss_1k_db"] == pytest.approx(-60.0, abs=0.05)
     assert figures["psrr_vss_100k_db"] == pytest.approx(-20.0, abs=0.05)
     assert figures["psrr_vss_1meg_db"] == pytest.approx(0.0, abs=0.05)
@@ -64,37 +66,37 @@ def test_psrr_follows_the_frequency(tmp_path):
 
 def test_psrr_without_one_run_fails(tmp_path):
     write_psrr(str(tmp_path), "vss", complex(0.1, 0), complex(0.5, 0))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_psrr(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_psrr(str(tmp_path))
 
 
 def test_psrr_garbled_or_zero_fails(tmp_path):
     write_psrr(str(tmp_path), "vmid", complex(0, 0), complex(0.5, 0))
     (tmp_path / "psrr_vss.dat").write_text("frequency psrr psrr ripple ripple\n1e3 x 0 1 0\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_psrr(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_psrr(str(tmp_path))
     write_psrr(str(tmp_path), "vss", complex(0.1, 0), complex(0.5, 0))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_psrr(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_psrr(str(tmp_path))
 
 
 # ANALYSIS TIME
 
 def test_analysis_time_takes_the_last_total(tmp_path):
     write_log(str(tmp_path))
-    assert measure.analysis_time(str(tmp_path / "run.log")) == pytest.approx(12.25)
+    assert large_signal.analysis_time(str(tmp_path / "run.log")) == pytest.approx(12.25)
 
 
 @pytest.mark.parametrize("text", ["No. of Data Rows : 20\n", "Total analysis time (seconds) = fast\n"])
 def test_analysis_time_missing_or_garbled_fails(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
-    with pytest.raises(measure.MeasureError):
-        measure.analysis_time(str(tmp_path / "run.log"))
+    with pytest.raises(MeasureError):
+        large_signal.analysis_time(str(tmp_path / "run.log"))
 
 
 def test_analysis_time_without_a_log_fails(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        measure.analysis_time(str(tmp_path / "run.log"))
+    with pytest.raises(MeasureError):
+        large_signal.analysis_time(str(tmp_path / "run.log"))
 
 
 # HARMONIC DISTORTION
@@ -124,31 +126,31 @@ def write_thd(folder, time, signal):
 
 def test_harmonics_read_back_on_an_uneven_grid():
     time = uneven_time(1.39e-3, 1.6e-3)
-    amplitudes, floor = measure.harmonics(time, distorted(time), F, 20)
+    amplitudes, floor = large_signal.harmonics(time, distorted(time), F, 20)
     assert amplitudes[0] == pytest.approx(0.4, rel=1e-3)
     assert 20 * math.log10(amplitudes[1] / amplitudes[0]) == pytest.approx(-40.0, abs=0.5)
     assert 20 * math.log10(amplitudes[2] / amplitudes[0]) == pytest.approx(-60.0, abs=0.5)
-    assert measure.thd_db(amplitudes) == pytest.approx(10 * math.log10(1e-4 + 1e-6), abs=0.5)
+    assert large_signal.thd_db(amplitudes) == pytest.approx(10 * math.log10(1e-4 + 1e-6), abs=0.5)
     assert floor < 1e-5
 
 
 def test_thd_tracks_a_doubled_harmonic():
     time = uneven_time(1.39e-3, 1.6e-3)
-    amplitudes, _ = measure.harmonics(time, distorted(time, h2_db=-40 + 20 * math.log10(2)), F, 20)
-    assert measure.thd_db(amplitudes) == pytest.approx(-33.98, abs=0.5)
+    amplitudes, _ = large_signal.harmonics(time, distorted(time, h2_db=-40 + 20 * math.log10(2)), F, 20)
+    assert large_signal.thd_db(amplitudes) == pytest.approx(-33.98, abs=0.5)
 
 
 def test_thd_leaves_out_the_tenth_harmonic():
     time = uneven_time(1.39e-3, 1.6e-3)
-    amplitudes, _ = measure.harmonics(time, distorted(time, h10_db=-30.0), F, 20)
-    assert measure.thd_db(amplitudes) == pytest.approx(-39.96, abs=0.5)
+    amplitudes, _ = large_signal.harmonics(time, distorted(time, h10_db=-30.0), F, 20)
+    assert large_signal.thd_db(amplitudes) == pytest.approx(-39.96, abs=0.5)
 
 
 def test_thd_bench_figures(tmp_path):
     time = uneven_time(1.39e-3, 1.6e-3)
     write_thd(str(tmp_path), time, distorted(time, amplitude=0.2))
     write_log(str(tmp_path))
-    figures = measure.bench_thd(str(tmp_path))
+    figures = large_signal.bench_thd(str(tmp_path))
     assert figures["thd_db"] == pytest.approx(-39.96, abs=0.5)
     assert figures["out_amp_v"] == pytest.approx(0.2, rel=1e-3)
     assert figures["h2_db"] == pytest.approx(-40.0, abs=0.5)
@@ -170,24 +172,24 @@ def test_thd_window_longer_than_the_run_fails(tmp_path):
     time = uneven_time(1.5e-3, 1.6e-3)
     write_thd(str(tmp_path), time, distorted(time))
     write_log(str(tmp_path))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_thd(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_thd(str(tmp_path))
 
 
 def test_thd_missing_or_garbled_fails(tmp_path):
     write_log(str(tmp_path))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_thd(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_thd(str(tmp_path))
     (tmp_path / "thd.dat").write_text("time vout\n1e-3 0.1\n2e-3 nan?\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_thd(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_thd(str(tmp_path))
 
 
 def test_thd_without_its_log_fails(tmp_path):
     time = uneven_time(1.39e-3, 1.6e-3)
     write_thd(str(tmp_path), time, distorted(time))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_thd(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_thd(str(tmp_path))
 
 
 # DETECTED RESONANCE
@@ -200,55 +202,55 @@ def series_resonance(freq, centre, q=10000, f0=1e5, lag_deg=0.0):
 
 
 def test_resonator_model_resonates_at_100_khz():
-    assert measure.resonator_f0(measure.RESONATOR) == pytest.approx(1e5, rel=1e-9)
+    assert large_signal.resonator_f0(large_signal.RESONATOR) == pytest.approx(1e5, rel=1e-9)
 
 
 def test_resonator_without_w0_fails(tmp_path):
     (tmp_path / "r.spice").write_text(".subckt resonator DRIVE IIN VSS q=50\n.ends resonator\n")
-    with pytest.raises(measure.MeasureError):
-        measure.resonator_f0(str(tmp_path / "r.spice"))
+    with pytest.raises(MeasureError):
+        large_signal.resonator_f0(str(tmp_path / "r.spice"))
 
 
 def test_crossing_at_a_known_frequency():
-    crossing, slope = measure.phase_crossing(SWEEP, series_resonance(SWEEP, 100000.3))
+    crossing, slope = large_signal.phase_crossing(SWEEP, series_resonance(SWEEP, 100000.3))
     assert crossing == pytest.approx(100000.3, abs=1e-4)
     assert -slope * 1e5 / 2 == pytest.approx(10000, rel=1e-3)
 
 
 def test_crossing_moves_below_f0_with_a_lag():
     # a lag of 4.6 deg is met where the resonator leads by as much, below its own f0
-    crossing, _ = measure.phase_crossing(SWEEP, series_resonance(SWEEP, 1e5, lag_deg=4.6))
+    crossing, _ = large_signal.phase_crossing(SWEEP, series_resonance(SWEEP, 1e5, lag_deg=4.6))
     expected = 1e5 - math.tan(math.radians(4.6)) * 1e5 / 2e4
     assert crossing == pytest.approx(expected, abs=1e-4)
 
 
 def test_crossing_with_the_opposite_slope_fails():
-    with pytest.raises(measure.MeasureError, match="only rises"):
-        measure.phase_crossing(SWEEP, np.conj(series_resonance(SWEEP, 99999.2)))
+    with pytest.raises(MeasureError, match="only rises"):
+        large_signal.phase_crossing(SWEEP, np.conj(series_resonance(SWEEP, 99999.2)))
 
 
 def test_no_crossing_fails():
-    with pytest.raises(measure.MeasureError, match="does not pass"):
-        measure.phase_crossing(SWEEP, series_resonance(SWEEP, 100030))
+    with pytest.raises(MeasureError, match="does not pass"):
+        large_signal.phase_crossing(SWEEP, series_resonance(SWEEP, 100030))
 
 
 def test_inverted_response_is_not_a_crossing():
     # the phase jumps from +180 to -180 deg at resonance, which is no zero
-    with pytest.raises(measure.MeasureError):
-        measure.phase_crossing(SWEEP, -series_resonance(SWEEP, 1e5))
+    with pytest.raises(MeasureError):
+        large_signal.phase_crossing(SWEEP, -series_resonance(SWEEP, 1e5))
 
 
 def test_three_falling_crossings_fail():
     # the phase falls through zero at 99992, 100000 and 100008 Hz
     response = np.exp(-1j * np.radians(30 * np.sin(math.pi * (SWEEP - 1e5) / 4)))
-    with pytest.raises(measure.MeasureError, match="3 times"):
-        measure.phase_crossing(SWEEP, response)
+    with pytest.raises(MeasureError, match="3 times"):
+        large_signal.phase_crossing(SWEEP, response)
 
 
 def test_a_rising_crossing_beside_the_falling_one_is_passed_over():
     # falls through zero at 99995 Hz and rises at 100005 Hz
     phase_deg = 20 * (SWEEP - 99995) * (SWEEP - 100005) / 25
-    crossing, slope = measure.phase_crossing(SWEEP, np.exp(1j * np.radians(phase_deg)))
+    crossing, slope = large_signal.phase_crossing(SWEEP, np.exp(1j * np.radians(phase_deg)))
     assert crossing == pytest.approx(99995, abs=1e-4)
     assert math.degrees(slope) == pytest.approx(-8.0, rel=1e-3)
 
@@ -256,7 +258,7 @@ def test_a_rising_crossing_beside_the_falling_one_is_passed_over():
 def test_resonance_bench_figures(tmp_path):
     write_complex(str(tmp_path / "resonance.dat"), "h", SWEEP, 0.998 * series_resonance(SWEEP, 100000.5, q=9900))
     write_log(str(tmp_path))
-    figures = measure.bench_resonance(str(tmp_path))
+    figures = large_signal.bench_resonance(str(tmp_path))
     assert figures["f0_hz"] == pytest.approx(100000.5, abs=1e-4)
     assert figures["f0_err_ppm"] == pytest.approx(5.0, abs=1e-3)
     assert figures["slope_deg_per_hz"] == pytest.approx(-math.degrees(2 * 9900 / 1e5), rel=1e-3)
@@ -275,5 +277,5 @@ def test_resonance_post_prints_its_figures(tmp_path):
 def test_resonance_garbled_fails(tmp_path):
     (tmp_path / "resonance.dat").write_text("frequency h h\n99990 0.1 0.2\n99990.01 0.1\n")
     write_log(str(tmp_path))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_resonance(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_resonance(str(tmp_path))

@@ -9,7 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import measure  # noqa: E402
+import large_signal  # noqa: E402
+from reading import MeasureError  # noqa: E402
 from tables import write_table  # noqa: E402
 
 ZT = 100e3
@@ -55,7 +56,7 @@ def test_knee_point_is_where_the_bend_takes_one_percent():
 @pytest.mark.parametrize("high, low", [((0.6, 2.0), (0.75, 5.0)), ((0.75, 5.0), (0.6, 2.0))])
 def test_swing_reads_each_side_back(tmp_path, high, low):
     write_swing(str(tmp_path), two_knees(high, low))
-    figures = measure.bench_swing(str(tmp_path))
+    figures = large_signal.bench_swing(str(tmp_path))
     assert figures["zt_dc_kohm"] == pytest.approx(100.0, rel=1e-4)
     assert figures["swing_high_v"] == pytest.approx(knee_point(*high), abs=1e-3)
     assert figures["swing_low_v"] == pytest.approx(knee_point(*low), abs=1e-3)
@@ -63,28 +64,28 @@ def test_swing_reads_each_side_back(tmp_path, high, low):
 
 def test_swing_interpolates_between_coarse_points(tmp_path):
     write_swing(str(tmp_path), two_knees((0.6, 2.0), (0.75, 5.0)), step=0.1e-6)
-    figures = measure.bench_swing(str(tmp_path))
+    figures = large_signal.bench_swing(str(tmp_path))
     assert figures["swing_high_v"] == pytest.approx(knee_point(0.6, 2.0), abs=1e-3)
     assert figures["swing_low_v"] == pytest.approx(knee_point(0.75, 5.0), abs=1e-3)
 
 
 def test_swing_measures_from_the_offset(tmp_path):
     write_swing(str(tmp_path), two_knees((0.6, 2.0), (0.6, 2.0)), offset=0.02)
-    figures = measure.bench_swing(str(tmp_path))
+    figures = large_signal.bench_swing(str(tmp_path))
     assert figures["swing_high_v"] == pytest.approx(knee_point(0.6, 2.0) + 0.02, abs=1e-3)
     assert figures["swing_low_v"] == pytest.approx(knee_point(0.6, 2.0) - 0.02, abs=1e-3)
 
 
 def test_swing_of_a_hard_clip(tmp_path):
     write_swing(str(tmp_path), lambda linear: np.clip(linear, -0.7, 0.55))
-    figures = measure.bench_swing(str(tmp_path))
+    figures = large_signal.bench_swing(str(tmp_path))
     assert figures["swing_high_v"] == pytest.approx(0.55, abs=1e-3)
     assert figures["swing_low_v"] == pytest.approx(0.7, abs=1e-3)
 
 
 def test_inverted_transfer_swaps_the_sides(tmp_path):
     write_swing(str(tmp_path), two_knees((0.6, 2.0), (0.75, 5.0)), zt=-ZT)
-    figures = measure.bench_swing(str(tmp_path))
+    figures = large_signal.bench_swing(str(tmp_path))
     assert figures["zt_dc_kohm"] == pytest.approx(-100.0, rel=1e-4)
     assert figures["swing_high_v"] == pytest.approx(knee_point(0.6, 2.0), abs=1e-3)
     assert figures["swing_low_v"] == pytest.approx(knee_point(0.75, 5.0), abs=1e-3)
@@ -94,35 +95,35 @@ def test_inverted_transfer_swaps_the_sides(tmp_path):
 
 def test_swing_that_never_compresses_fails(tmp_path):
     write_swing(str(tmp_path), lambda linear: linear)
-    with pytest.raises(measure.MeasureError, match="does not compress"):
-        measure.bench_swing(str(tmp_path))
+    with pytest.raises(MeasureError, match="does not compress"):
+        large_signal.bench_swing(str(tmp_path))
 
 
 def test_swing_that_compresses_on_one_side_only_fails(tmp_path):
     write_swing(str(tmp_path), lambda linear: np.minimum(linear, 0.6))
-    with pytest.raises(measure.MeasureError, match="does not compress"):
-        measure.bench_swing(str(tmp_path))
+    with pytest.raises(MeasureError, match="does not compress"):
+        large_signal.bench_swing(str(tmp_path))
 
 
 def test_swing_compressed_at_the_fit_fails(tmp_path):
     write_swing(str(tmp_path), lambda linear: np.clip(linear, -0.05, 0.05))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_swing(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_swing(str(tmp_path))
 
 
 def test_swing_with_a_missing_side_fails(tmp_path):
     write_swing(str(tmp_path), two_knees((0.6, 2.0), (0.6, 2.0)))
     os.remove(os.path.join(str(tmp_path), "swing_negative.dat"))
-    with pytest.raises(measure.MeasureError):
-        measure.bench_swing(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_swing(str(tmp_path))
 
 
 def test_swing_with_a_garbled_file_fails(tmp_path):
     write_swing(str(tmp_path), two_knees((0.6, 2.0), (0.6, 2.0)))
     with open(os.path.join(str(tmp_path), "swing_positive.dat"), "a") as handle:
         handle.write("1.2e-05 nan?\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_swing(str(tmp_path))
+    with pytest.raises(MeasureError):
+        large_signal.bench_swing(str(tmp_path))
 
 
 def test_swing_with_the_sides_swapped_fails(tmp_path):
@@ -132,8 +133,8 @@ def test_swing_with_the_sides_swapped_fails(tmp_path):
     os.rename(positive, positive + ".old")
     os.rename(negative, positive)
     os.rename(positive + ".old", negative)
-    with pytest.raises(measure.MeasureError, match="does not sweep"):
-        measure.bench_swing(str(tmp_path))
+    with pytest.raises(MeasureError, match="does not sweep"):
+        large_signal.bench_swing(str(tmp_path))
 
 
 # WHOLE POST STEP
