@@ -1,14 +1,14 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/channel.toml
-TYPICAL := ac func offset noise loops startup supply cmrr drift
+TYPICAL := ac func offset noise loops startup supply cmrr drift psrr trim powerdown
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low,tt_vdd_low,tt_vdd_high
-CROSSING_BENCHES := bias tia ina vmid tail_margin opamp margins ac func loops
+CROSSING_BENCHES := bias tia ina vmid vmid_div pulldown trim_dac tail_margin opamp margins ac func loops powerdown
 
 LAYOUTS := opamp ina_res bias
 
-.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots datasheet psrr thd resonance swing
+.PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots datasheet thd resonance swing trim_dac
 
 # SET-UP
 # pip runs once a clone, then only when this file changes
@@ -83,10 +83,11 @@ mismatch:
 swing:
 	signoff sim -j 2 $(CROSSINGS) swing --corner tt,ss_cold,ff_hot,ff_hot_vdd_low
 
-# datasheet runs on the extracted core, which no row uses, so CI leaves them out
-psrr:
-	signoff sim -j 3 $(CONFIG) psrr --corner tt,ss_cold,ff_hot
+# the tree and EN switch against Rt with the tap at mid-supply, at ss, 1.62 V and -40 C
+trim_dac:
+	signoff sim $(CROSSINGS) trim_dac --corner ss_cold
 
+# datasheet runs on the extracted core, which no row uses, so CI leaves them out
 thd:
 	signoff sim $(CONFIG) thd --corner tt
 

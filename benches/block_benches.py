@@ -66,6 +66,39 @@ def bench_tail_margin(folder):
     }
 
 
+OFF_WINDOW = 20e-6   # s, EN low, ending at EN's rising edge
+
+
+def edges(time, en):
+    """Times at which EN first falls through half its starting level and then rises through it."""
+    time = np.real(time)
+    en = np.real(en)
+    if len(time) != len(en):
+        raise MeasureError("EN and time differ in length")
+    if not en[0] > 0:
+        raise MeasureError("EN does not start high")
+    half = en[0] / 2
+    low = np.nonzero(en < half)[0]
+    if not low.size:
+        raise MeasureError("EN never falls")
+    high = np.nonzero(en[low[0]:] >= half)[0]
+    if not high.size:
+        raise MeasureError("EN never rises again")
+    return float(time[low[0]]), float(time[low[0] + high[0]])
+
+
+def off_current(time, current, en, window=OFF_WINDOW):
+    """Mean current over the window that ends where EN rises, which must lie wholly after EN fell.
+    Samples on the edge itself are left out, because the gates' charging current would swamp a few nA."""
+    time = np.real(time)
+    en = np.real(en)
+    fall, rise = edges(time, en)
+    if rise - window < fall:
+        raise MeasureError("EN is low for less than the window")
+    keep = (time >= rise - window) & (time < rise) & (en <= 0.01 * en[0])
+    return float(np.mean(np.real(current)[keep]))
+
+
 def bench_bias(folder):
     table = read_table(os.path.join(folder, "bias.dat"))
     outputs = [last_value(table, f"ib{index}") for index in range(5)]
@@ -73,6 +106,12 @@ def bench_bias(folder):
     figures = {f"ib{index}_ua": current * 1e6 for index, current in enumerate(outputs)}
     figures["icell_ua"] = cell * 1e6
     figures["icore_ua"] = (cell - sum(outputs)) * 1e6
+
+    switched = read_table(os.path.join(folder, "bias_en.dat"))
+    time = column(switched, "time")
+    en = column(switched, "en")
+    figures["icell_off_na"] = off_current(time, column(switched, "icell"), en) * 1e9
+    figures["iref_wake_ua"] = last_value(switched, "iref") * 1e6
     return figures
 
 

@@ -24,3 +24,4 @@ rref vmid ref 1k    $ REF bias from the VMID pin, no DC current
 cref drvb ref 5p    $ replica of Cft from the antiphase drive, Cref Rref = Cft Rf
 
 .include mode_pins.spice
+.include reference.spice

@@ -5,6 +5,7 @@ ina cmrr bench: differential over common-mode gain at DC, with bias, TIA and VMI
 .include $ROOT/cells/vmid.spice
 .include $ROOT/benches/resonator.spice
 .include $ROOT/benches/mode_pins.spice
+.include $ROOT/benches/reference.spice
 
 * INA DRIVEN FROM THE BENCH, THE REST OF THE CHANNEL AS BUILT
 .subckt ina_bench VDD VSS IIN INM INP OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0

@@ -6,7 +6,7 @@ vsup vsup 0 {vdd}
 vdrv drvs drvref sin(0 0.4 100k)
 vdrvb drvbs drvref sin(0 -0.4 100k)    $ antiphase drive for the REF replica
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out) v(drv) v(xres.m1)
-.save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vreference)
 
 .control
 tran 50n 1m 0 100n

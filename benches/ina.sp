@@ -1,6 +1,7 @@
 INA block bench: differential gain at 100 kHz and -3 dB bandwidth into 10 pF, with bias and VMID
 .include $ROOT/cells/ina.spice
 .include $ROOT/cells/vmid.spice
+.include $ROOT/benches/reference.spice
 
 * INA WITH ITS BIAS AND VMID
 .subckt ina_block VDD VSS INM INP OUT VMID EN
@@ -34,7 +35,8 @@ rinp inp_s inp 1k
 
 .control
 op
-let guard_iref = @m.xdut.xbias.xmout1.msky130_fd_pr__pfet_01v8_lvt[id]
+* IB1's current from nets, four units against XMP4's two
+let guard_iref = 2 * i(vreference)
 let guard_vdd = v(vdd)
 let guard_vmid = v(vmid)
 wrdata guards.dat guard_iref guard_vdd guard_vmid

@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from reading import F_SIGNAL, INA_GAIN, MeasureError, column, read_table
+from reading import F_SIGNAL, INA_GAIN, IREF_MIN, MeasureError, column, read_table
 from small_signal import value_at
 
 
@@ -100,16 +100,34 @@ def firing_supply(current, supply, share=FIRE_SHARE):
     return supply[index - 1] + part * (supply[index] - supply[index - 1])
 
 
+def held_current(iref, en):
+    """Reference current at the last sample before EN first rises through half its final level."""
+    iref = np.real(iref)
+    en = np.real(en)
+    if len(iref) != len(en):
+        raise MeasureError("the EN case's current and EN differ in length")
+    if not en[-1] > 0:
+        raise MeasureError("EN is not high at the end of the EN case")
+    high = np.nonzero(en >= en[-1] / 2)[0]
+    if high[0] == 0:
+        raise MeasureError("EN is already high at the start of the EN case")
+    return float(iref[high[0] - 1])
+
+
 def bench_startup(folder):
     figures = {}
     currents = []
-    for ramp in ("fast", "slow"):
-        table = read_table(os.path.join(folder, f"startup_{ramp}.dat"))
-        iref = float(np.real(column(table, "iref"))[-1]) * 1e6
-        figures[f"iref_{ramp}_ua"] = iref
-        currents.append(iref)
-        if ramp == "slow":
-            figures["fire_v"] = firing_supply(column(table, "iref"), column(table, "supply"))
+    for case, name in (("fast", "guards_fast.dat"), ("slow", "guards.dat"), ("en", "guards_en.dat")):
+        table = read_table(os.path.join(folder, name))
+        iref = column(table, "guard_iref")
+        figures[f"iref_{case}_ua"] = float(np.real(iref)[-1]) * 1e6
+        currents.append(figures[f"iref_{case}_ua"])
+        if case == "slow":
+            figures["fire_v"] = firing_supply(iref, column(table, "guard_vdd"))
+        if case == "en":
+            edge = read_table(os.path.join(folder, "startup_en.dat"))
+            if held_current(iref, column(edge, "en")) >= IREF_MIN:
+                raise MeasureError("the reference ran while EN was held low")
     figures["iref_ua"] = min(currents)
     return figures
 
@@ -218,6 +236,7 @@ def bench_overload(folder):
 # SUPPLY REJECTION AND LONG RUNS
 
 PSRR_POINTS = {"1k": 1e3, "100k": 1e5, "1meg": 1e6}
+PSRR_CODES = (0, 127)     # trim end codes, drive referenced to VMID
 
 
 def level_db(value):
@@ -236,6 +255,11 @@ def bench_psrr(folder):
         if drive == "vmid":
             for tag, point in PSRR_POINTS.items():
                 figures[f"vmid_ripple_{tag}_db"] = level_db(value_at(freq, column(table, "ripple"), point))
+    for code in PSRR_CODES:
+        table = read_table(os.path.join(folder, f"psrr_code{code}.dat"))
+        freq = column(table, "frequency")
+        for tag, point in PSRR_POINTS.items():
+            figures[f"psrr_code{code}_{tag}_db"] = level_db(value_at(freq, column(table, "psrr"), point))
     return figures
 
 

@@ -3,6 +3,7 @@ channel loops bench: Tian's probe at each op-amp output, in place
 .include $ROOT/benches/resonator.spice
 .include $ROOT/benches/nodeset.spice
 .include $ROOT/benches/mode_pins.spice
+.include $ROOT/benches/reference.spice
 
 * THE CHANNEL'S WIRING, FROM THE SAME LEAF CELLS, WITH A PROBE AT EACH OP-AMP OUTPUT
 .subckt channel_loops VDD VSS IIN REF OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0

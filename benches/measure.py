@@ -6,6 +6,7 @@ import numpy as np
 from block_benches import bench_bias, bench_ina, bench_margins, bench_tail_margin, bench_tia, bench_vmid, block_run
 from large_signal import (bench_drift, bench_func, bench_offset, bench_overload, bench_psrr, bench_resonance,
                           bench_startup, bench_supply, bench_swing, bench_thd)
+from modes import bench_powerdown
 from reading import F_SIGNAL, MeasureError, column, guard_faults, guards, read_table
 from small_signal import bench_ac, bench_cmrr, bench_loops, bench_noise
 from small_signal import bandwidth, value_at  # noqa: F401  the model reads them through this module
@@ -32,6 +33,7 @@ BENCHES = {
     "psrr": (bench_psrr, None),
     "thd": (bench_thd, "tran"),
     "resonance": (bench_resonance, None),
+    "powerdown": (bench_powerdown, "tran"),
 }
 
 

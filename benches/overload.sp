@@ -20,7 +20,7 @@ rsource iin vmid 1meg
 csource iin 0 2p
 
 .save v(out) v(vmid) v(vdd) v(iin) v(xdut.tia_out) v(drv) v(xres.m1)
-.save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vreference)
 .save @m.xdut.xtia.xamp.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xtia.xamp.xcasp_n.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xina.xa1.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xina.xa1.xcasp_n.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xina.xa2.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xina.xa2.xcasp_n.msky130_fd_pr__pfet_01v8_lvt[id]

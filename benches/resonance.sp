@@ -6,7 +6,7 @@ vsup vsup 0 {vdd}
 vdrv drvs drvref dc 0 ac 1
 vdrvb drvbs drvref dc 0 ac -1    $ antiphase drive for the REF replica
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out) v(drvs)
-.save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vreference)
 
 .control
 set numdgt = 12

@@ -6,7 +6,7 @@ vsup vsup 0 {vdd}
 vdrv drvs drvref 0
 vdrvb drvbs drvref 0
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out) i(vsup)
-.save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vreference)
 
 .control
 tran 100n 100u 0 1u

@@ -7,7 +7,7 @@ vdrv drvs drvref 0
 vdrvb drvbs drvref 0
 itest 0 iin dc 0    $ current into IIN
 .save v(out) v(vmid) v(vdd) v(xdut.tia_out)
-.save @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vreference)
 
 .control
 op

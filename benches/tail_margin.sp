@@ -13,6 +13,11 @@ cw_ib0 ib0 0 20f    $ wire
 cout out 0 10p
 vinp inp 0 {vdd/2 - 0.1}    $ the lowest op-amp input of the channel
 
+* REFERENCE READ FROM NETS
+ereference reference 0 xbias.source 0 1
+vreference reference reference_body 0
+xreference reference_body 0 0 sky130_fd_pr__res_high_po w=1.41 l=107
+
 .control
 op
 let tail_vds = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[vds]
@@ -21,7 +26,8 @@ let tail_id = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
 let vin = v(inp)
 let vdd_in = v(vdd)
 wrdata tail.dat tail_vds tail_vdsat tail_id vin vdd_in
-let guard_iref = @m.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id]
+* IB0's current from nets, four units against XMP4's two
+let guard_iref = 2 * i(vreference)
 wrdata guards.dat guard_iref
 .endc
 .end

@@ -3,6 +3,7 @@ TIA block bench: transimpedance at 100 kHz and -3 dB bandwidth, resonator at IIN
 .include $ROOT/cells/tia.spice
 .include $ROOT/cells/vmid.spice
 .include $ROOT/benches/resonator.spice
+.include $ROOT/benches/reference.spice
 
 * TIA WITH ITS BIAS, VMID AND NEXT STAGE
 .subckt tia_block VDD VSS IIN VMID EN

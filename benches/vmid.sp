@@ -1,5 +1,6 @@
 VMID block bench: V(VMID) - VDD/2 and the buffer's output impedance with the next stage's 10 pF
 .include $ROOT/cells/vmid.spice
+.include $ROOT/benches/reference.spice
 
 * BUFFER WITH ITS DIVIDER AND BIAS
 .subckt vmid_block VDD VSS VMID EN
@@ -20,7 +21,8 @@ itest 0 vmid dc 0 ac 1    $ AC current into the VMID pin
 
 .control
 op
-let guard_iref = @m.xdut.xbias.xmout4.msky130_fd_pr__pfet_01v8_lvt[id]
+* IB4's current from nets, two units as XMP4
+let guard_iref = i(vreference)
 let guard_vdd = v(vdd)
 let guard_vmid = v(vmid)
 wrdata guards.dat guard_iref guard_vdd guard_vmid

@@ -25,10 +25,13 @@ XMOUT4 IB4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8
 * POWER-DOWN
 * EN low holds pbias at VDD and nbias at VSS, opens the kick leg and holds kick low. Left to its
 * pull-up, kick would turn XMNS on between the held rails, 190 uA at tt and 0.73 mA at ff_hot.
-XMEN_inv_n EN_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate drive only
-XMEN_inv_p EN_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate drive only
-XMEN_pbias pbias EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the mirror's 5 uA diode
-XMEN_nbias nbias EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns XMP3
-XMEN_kick_top kick_top EN_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the l 20 pull-up, no drop to speak of
-XMEN_kick kick EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick below XMNS's threshold
+* The PMOS switches are l 0.5 because pfet_01v8 at l 0.15 leaks about 0.2 uA/um at ff, 125 C.
+XMEN_inv_n EN_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches at 0.38 to 0.43 VDD at the three corners, -40 C to 125 C
+XMEN_inv_p EN_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at l 0.15 it leaked 0.36 uA with EN high at ff_hot
+XMEN_buf_n EN_buf EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate drive only
+XMEN_buf_p EN_buf EN_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate drive only
+XMEN_pbias pbias EN_buf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gated from EN itself, it took 1.8% off the outputs with EN at 0.7 VDD at ff_hot
+XMEN_nbias nbias EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks MP3's leakage, 17 nA at ff_hot
+XMEN_kick_top kick_top EN_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ at l 0.15 it let 52 nA through the open leg at ff_hot
+XMEN_kick kick EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick within 0.1 mV of VSS
 .ends

@@ -10,10 +10,10 @@ SEGMENT = "sky130_fd_pr__res_high_po w=0.69 l=3.125"
 RT_UNIT = "sky130_fd_pr__res_high_po w=0.69 l=105.05"
 GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16"
 GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
-INV_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-INV_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-EN_N = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
-EN_P = "sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
+INV_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+INV_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+EN_N = "sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
+EN_P = "sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9"
 
 
 def node(level, index):
@@ -26,7 +26,8 @@ def node(level, index):
 
 
 def inverters():
-    lines = ["* GATE DRIVES", "* Each pin drives one side of its level directly and the other through its own inverter."]
+    lines = ["* GATE DRIVES", "* Each pin drives one side of its level directly and the other through its own inverter,",
+             "* 0.5 um long to keep its leakage at ff and 125 C in the nanoamperes."]
     for bit in range(BITS - 1, -1, -1):
         lines.append(f"XMinv_n{bit} T{bit}_b T{bit} VSS VSS {INV_N}")
         lines.append(f"XMinv_p{bit} T{bit}_b T{bit} VDD VDD {INV_P}")
@@ -38,9 +39,10 @@ def inverters():
 def string():
     lines = ["", "* STRING",
              "* 128 segments of 2 kohm, 7 uA at 1.8 V. The middle tap is MID, so code 1000000 injects",
-             "* nothing and the string's own supply ripple stays out of IIN at that code.",
-             f"XMen_n s0 EN VSS VSS {EN_N} $ about 0.3 kohm, under a sixth of a segment",
-             f"XMen_p s{TAPS} EN_b VDD VDD {EN_P} $ about 0.3 kohm, matches the NMOS end"]
+             "* nothing and the string's own supply ripple stays out of IIN at that code. The EN switches",
+             "* are 0.35 um long, because at 0.15 um the PMOS leaked 1.8 uA with EN low at ff_hot and 125 C.",
+             f"XMen_n s0 EN VSS VSS {EN_N} $ 0.2 kohm at ss_cold, a tenth of a segment",
+             f"XMen_p s{TAPS} EN_b VDD VDD {EN_P} $ about the NMOS end's resistance"]
     for segment in range(TAPS):
         top = "MID" if segment + 1 == TAPS // 2 else f"s{segment + 1}"
         bottom = "MID" if segment == TAPS // 2 else f"s{segment}"
@@ -50,7 +52,7 @@ def string():
 
 def tree():
     lines = ["", "* TREE",
-             "* Seven transmission gates in series, each about 0.75 kohm at ss, 1.62 V, -40 C with the tap",
+             "* Seven transmission gates in series, each 0.73 kohm at ss, 1.62 V, -40 C with the tap",
              "* at mid-supply, so the tree stays under 1% of Rt. The NMOS is 0.25 um long because at 0.15 um",
              "* it leaks ten times more across an open gate at ff and 125 C."]
     for level in range(BITS):

@@ -16,7 +16,7 @@ MOS = {
     "MN2":   ("pbias", "nbias", "source", "VSS", "nfet_01v8", 8, 4, 4),
     "MP3":   ("nbias", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 20, 4, 2),
     "MP4":   ("pbias", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 20, 4, 2),
-    "MPK":   ("kick", "nbias", "VDD", "VDD", "pfet_01v8_lvt", 0.42, 20, 1),
+    "MPK":   ("kick", "nbias", "kick_top", "VDD", "pfet_01v8_lvt", 0.42, 20, 1),
     "MNK":   ("kick", "nbias", "VSS", "VSS", "nfet_01v8", 1, 1, 1),
     "MNS":   ("pbias", "kick", "nbias", "VSS", "nfet_01v8", 1, 1, 1),
     "MOUT0": ("IB0", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 40, 4, 4),
@@ -24,11 +24,21 @@ MOS = {
     "MOUT2": ("IB2", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 40, 4, 4),
     "MOUT3": ("IB3", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 40, 4, 4),
     "MOUT4": ("IB4", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 20, 4, 2),
+    "MEN_inv_n":    ("EN_b", "EN", "VSS", "VSS", "nfet_01v8", 1, 0.5, 1),
+    "MEN_inv_p":    ("EN_b", "EN", "VDD", "VDD", "pfet_01v8", 2, 0.5, 1),
+    "MEN_buf_n":    ("EN_buf", "EN_b", "VSS", "VSS", "nfet_01v8", 1, 0.5, 1),
+    "MEN_buf_p":    ("EN_buf", "EN_b", "VDD", "VDD", "pfet_01v8", 1, 0.5, 1),
+    "MEN_pbias":    ("pbias", "EN_buf", "VDD", "VDD", "pfet_01v8", 1, 0.5, 1),
+    "MEN_nbias":    ("nbias", "EN_b", "VSS", "VSS", "nfet_01v8", 1, 0.5, 1),
+    "MEN_kick_top": ("kick_top", "EN_b", "VDD", "VDD", "pfet_01v8", 1, 0.5, 1),
+    "MEN_kick":     ("kick", "EN_b", "VSS", "VSS", "nfet_01v8", 1, 0.5, 1),
 }
 RES = {"RS": ("source", "VSS", "VSS", 1.41, 107)}  # plus, minus, body, w, l
 
-PORTS = ("VDD", "VSS", "IB0", "IB1", "IB2", "IB3", "IB4")
-TRUNKS = ["VSS", "source", "nbias", "kick", "pbias", "VDD", "IB0", "IB1", "IB2", "IB3", "IB4"]
+PORTS = ("VDD", "VSS", "EN", "IB0", "IB1", "IB2", "IB3", "IB4")
+PROBED = ("source", "nbias", "pbias", "kick")   # inner nets that the benches read, labelled too
+TRUNKS = ["VSS", "source", "nbias", "kick", "pbias", "EN_b", "EN_buf", "kick_top", "EN", "VDD",
+          "IB0", "IB1", "IB2", "IB3", "IB4"]
 
 # MIRROR ROW
 # Pairs of 10/4 units that share a drain, so neighbouring pairs share a VDD stripe and the
@@ -42,12 +52,18 @@ def pmos_row():
     units = [name for name in PAIRS for _ in range(2)]
     mirrored = {name for name, entry in MOS.items() if entry[1] == "pbias" and entry[4].startswith("pfet")}
     assert set(units) == mirrored and all(units.count(name) == MOS[name][7] for name in mirrored)
-    return [("dummy", "VDD")] + units + [("dummy", "VDD"), "MPK"]
+    return [("dummy", "VDD")] + units + [("dummy", "VDD")]
+
+
+def switch_row():
+    """The start-up pull-up and the PMOS of the power-down, which share no net with the mirror."""
+    return ["MPK", "MEN_kick_top", "MEN_pbias", "MEN_buf_p", "MEN_inv_p"]
 
 
 def nmos_row():
-    """MN2's four units around MN1, then the start-up pair."""
-    return [("dummy", "source"), "MN2", "MN2", "MN1", "MN2", "MN2", ("dummy", "source"), "MNK", "MNS"]
+    """MN2's four units around MN1, then the start-up pair and the NMOS of the power-down."""
+    return [("dummy", "source"), "MN2", "MN2", "MN1", "MN2", "MN2", ("dummy", "source"),
+            "MNS", "MEN_nbias", "MNK", "MEN_kick", "MEN_inv_n", "MEN_buf_n"]
 
 
 def main(path=GDS):
@@ -77,10 +93,12 @@ def main(path=GDS):
     # PMOS IN ONE N-WELL
     stack.space(1.0)
     well_start = stack.tap("VDD", well=True)
+    stack.row(switch_row())
+    stack.tap("VDD", well=True)
     stack.row(pmos_row())
     well_end = stack.tap("VDD", well=True)
 
-    right = stack.right + 1.2
+    right = max(stack.right, right_x + 1.15) + 1.2   # the resistor may reach past the rows
     stack.finish(0.0, right)
     sheet.rect("nwell", -WELL, well_start - TAP / 2 - WELL, right + WELL, well_end + TAP / 2 + WELL)
 
@@ -91,8 +109,8 @@ def main(path=GDS):
     for net, (low, high) in spans.items():
         sheet.rect("met3", xs[net] - 0.2, low - 0.35, xs[net] + 0.2, high + 0.35)
 
-    # PORT LABELS
-    for net in PORTS:
+    # LABELS
+    for net in PORTS + PROBED:
         low, high = spans[net]
         sheet.label(net, xs[net], (low + high) / 2)
 

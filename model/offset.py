@@ -34,9 +34,15 @@ def deck(cells=BIAS_CELLS):
                       f"rload{name} out{name} mid 10k",
                       f"cload{name} out{name} 0 10p"]
             probes.append(name)
+
+    # the references from nets, each a copy of XRS held at the voltage of its top node
+    for cell in range(cells):
+        lines += [f"ereference{cell} reference{cell} 0 xbias{cell}.source 0 1",
+                  f"vreference{cell} reference{cell} reference{cell}_body 0",
+                  f"xreference{cell} reference{cell}_body 0 0 sky130_fd_pr__res_high_po w=1.41 l=107"]
     lines += ["", ".control", "op"]
     for cell in range(cells):
-        lines.append(f"let ib{cell}_ua = @m.xbias{cell}.xmout0.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6")
+        lines.append(f"let ib{cell}_ua = 2 * i(vreference{cell}) * 1e6")
     lines.append("print " + " ".join(f"ib{cell}_ua" for cell in range(cells)))
     for name in probes:
         lines.append(f"let vos{name} = v(out{name}) - v(mid)")

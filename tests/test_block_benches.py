@@ -69,18 +69,73 @@ def test_tail_margin_without_vdsat_fails(tmp_path):
         block_benches.bench_tail_margin(str(tmp_path))
 
 
-def test_bias_outputs_and_core(tmp_path):
+def write_bias_en(folder, off=2e-9, wake=10e-6, fall=20e-6, rise=420e-6, spike=-1e-6):
+    """EN low from fall to rise with a 10 ns edge each way, the cell's current off in between."""
+    time = np.concatenate([np.arange(0, 600e-6, 0.5e-6), [fall + 5e-9, rise + 5e-9]])
+    time.sort()
+    en = np.where((time > fall) & (time <= rise), 0.0, 1.8)
+    en[np.isclose(time, fall + 5e-9)] = 0.9
+    en[np.isclose(time, rise + 5e-9)] = 0.5    # on its way up, below half
+    icell = np.where(en == 0.0, off, 56e-6)
+    icell[np.isclose(time, rise + 5e-9)] = spike    # the gates' charging current on the edge
+    iref = np.where(en == 0.0, 0.0, wake)
+    write_table(folder / "bias_en.dat", ["time", "icell", "iref", "en"], np.column_stack([time, icell, iref, en]))
+
+
+def write_bias(folder):
     names = ["v-sweep", "ib0", "ib1", "ib2", "ib3", "ib4", "icell"]
-    write_table(tmp_path / "bias.dat", names, [[0, 10e-6, 10e-6, 10e-6, 10e-6, 5e-6, 57e-6]])
+    write_table(folder / "bias.dat", names, [[0, 10e-6, 10e-6, 10e-6, 10e-6, 5e-6, 57e-6]])
+
+
+def test_bias_outputs_and_core(tmp_path):
+    write_bias(tmp_path)
+    write_bias_en(tmp_path)
     figures = block_benches.bench_bias(str(tmp_path))
     assert figures["ib4_ua"] == pytest.approx(5.0)
     assert figures["icell_ua"] == pytest.approx(57.0)
     assert figures["icore_ua"] == pytest.approx(12.0)
 
 
+@pytest.mark.parametrize("off, wake", [(2e-9, 10e-6), (4e-9, 5e-6)])
+def test_bias_current_with_en_low_and_after_it_rises(tmp_path, off, wake):
+    write_bias(tmp_path)
+    write_bias_en(tmp_path, off=off, wake=wake)
+    figures = block_benches.bench_bias(str(tmp_path))
+    assert figures["icell_off_na"] == pytest.approx(off * 1e9)
+    assert figures["iref_wake_ua"] == pytest.approx(wake * 1e6)
+
+
+def test_off_current_takes_only_the_window_before_the_rise():
+    time = np.linspace(0, 100e-6, 1001)
+    en = np.where((time > 10e-6) & (time < 90e-6), 0.0, 1.8)
+    current = np.where(time < 60e-6, 50e-9, 3e-9)    # still settling until 60 us
+    assert block_benches.off_current(time, current, en) == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("fall, rise", [(20e-6, 30e-6), (700e-6, 800e-6)])
+def test_bias_en_low_too_short_or_never_fails(tmp_path, fall, rise):
+    write_bias(tmp_path)
+    write_bias_en(tmp_path, fall=fall, rise=rise)
+    with pytest.raises(MeasureError):
+        block_benches.bench_bias(str(tmp_path))
+
+
+def test_bias_en_that_never_rises_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasureError):
+        block_benches.edges(time, np.where(time > 10e-6, 0.0, 1.8))
+
+
 def test_bias_with_an_output_missing_fails(tmp_path):
     write_table(tmp_path / "bias.dat", ["v-sweep", "ib0", "ib1", "ib2", "ib3", "icell"],
                 [[0, 10e-6, 10e-6, 10e-6, 10e-6, 57e-6]])
+    write_bias_en(tmp_path)
+    with pytest.raises(MeasureError):
+        block_benches.bench_bias(str(tmp_path))
+
+
+def test_bias_without_its_en_run_fails(tmp_path):
+    write_bias(tmp_path)
     with pytest.raises(MeasureError):
         block_benches.bench_bias(str(tmp_path))
 
@@ -206,8 +261,8 @@ def test_block_run_voided_by_a_dead_reference(tmp_path):
 
 def test_block_run_prints_its_figures(tmp_path):
     write_table(tmp_path / "guards.dat", ["v-sweep", "guard_iref"], [[0, 10e-6]])
-    write_table(tmp_path / "bias.dat", ["v-sweep", "ib0", "ib1", "ib2", "ib3", "ib4", "icell"],
-                [[0, 10e-6, 10e-6, 10e-6, 10e-6, 5e-6, 57e-6]])
+    write_bias(tmp_path)
+    write_bias_en(tmp_path)
     result = run_block_post(tmp_path, "bias")
     assert result.returncode == 0, result.stderr
     assert "icore_ua = 12\n" in result.stdout

@@ -68,12 +68,28 @@ def test_supply_current_sign_and_window(tmp_path):
 
 # START-UP
 
-@pytest.mark.parametrize("fast, slow", [(9.0, 4.0), (4.0, 9.0)])
-def test_startup_takes_the_lower_ramp(tmp_path, fast, slow):
-    write_table(tmp_path / "startup_fast.dat", ["time", "iref"], [[0, 0], [1, fast * 1e-6]])
-    write_table(tmp_path / "startup_slow.dat", ["time", "iref", "supply"],
-                [[0, 0, 0], [1, slow * 1e-6, 1.8]])
-    assert large_signal.bench_startup(str(tmp_path))["iref_ua"] == pytest.approx(4.0)
+def write_startup(folder, fast=10.0, slow=10.0, en=10.0, held=0.0, fire=1.2):
+    """The three cases as guards.ngs writes them, currents in uA; EN rises at 40 us."""
+    names = ["time", "guard_iref", "guard_vdd", "guard_vmid", "guard_tia"]
+    write_table(folder / "guards_fast.dat", names, [[0, 0, 0, 0, 0], [60e-6, fast * 1e-6, 1.8, 0.9, 0.9]])
+    current, supply = ramp(fire)
+    current *= slow / 10
+    write_table(folder / "guards.dat", names,
+                np.column_stack([supply / 1.8e3, current, supply, supply / 2, supply / 2]))
+    time = np.array([0, 20e-6, 39.9e-6, 40.01e-6, 60e-6, 100e-6])
+    iref = np.array([0, held, held, en / 2, en, en]) * 1e-6
+    write_table(folder / "guards_en.dat", names,
+                np.column_stack([time, iref, np.full(6, 1.8), np.full(6, 0.9), np.full(6, 0.9)]))
+    write_table(folder / "startup_en.dat", ["time", "en"],
+                np.column_stack([time, [0, 0, 0, 1.8, 1.8, 1.8]]))
+
+
+@pytest.mark.parametrize("fast, slow, en", [(4.0, 9.0, 7.0), (9.0, 4.0, 7.0), (9.0, 7.0, 4.0)])
+def test_startup_takes_the_least_case(tmp_path, fast, slow, en):
+    write_startup(tmp_path, fast=fast, slow=slow, en=en)
+    figures = large_signal.bench_startup(str(tmp_path))
+    assert figures["iref_ua"] == pytest.approx(4.0)
+    assert (figures["iref_fast_ua"], figures["iref_slow_ua"], figures["iref_en_ua"]) == pytest.approx((fast, slow, en))
 
 
 def ramp(fire, width=0.02):
@@ -104,16 +120,42 @@ def test_firing_supply_refuses_a_dead_or_early_reference():
 
 
 def test_startup_prints_the_firing_supply(tmp_path):
-    current, supply = ramp(1.2)
-    write_table(tmp_path / "startup_fast.dat", ["time", "iref"], [[0, 0], [1, 10e-6]])
-    write_table(tmp_path / "startup_slow.dat", ["time", "iref", "supply"],
-                np.column_stack([supply / 1.8e3, current, supply]))
+    write_startup(tmp_path, fire=1.2)
     assert large_signal.bench_startup(str(tmp_path))["fire_v"] == pytest.approx(1.2, abs=2e-3)
 
 
 def test_startup_without_the_supply_fails(tmp_path):
-    write_table(tmp_path / "startup_fast.dat", ["time", "iref"], [[0, 0], [1, 10e-6]])
-    write_table(tmp_path / "startup_slow.dat", ["time", "iref"], [[0, 0], [1, 10e-6]])
+    write_startup(tmp_path)
+    write_table(tmp_path / "guards.dat", ["time", "guard_iref"], [[0, 0], [1, 10e-6]])
+    with pytest.raises(MeasureError):
+        large_signal.bench_startup(str(tmp_path))
+
+
+def test_held_current_is_the_last_sample_before_the_edge():
+    iref = np.array([0.0, 2e-9, 3e-9, 5e-6, 10e-6])
+    en = np.array([0.0, 0.0, 0.5, 1.5, 1.8])
+    assert large_signal.held_current(iref, en) == pytest.approx(3e-9)
+
+
+def test_startup_fails_when_en_low_left_the_reference_running(tmp_path):
+    write_startup(tmp_path, held=8.0)
+    with pytest.raises(MeasureError):
+        large_signal.bench_startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("en", [[1.8] * 6, [0.0] * 6])
+def test_startup_en_case_without_an_edge_fails(tmp_path, en):
+    write_startup(tmp_path)
+    write_table(tmp_path / "startup_en.dat", ["time", "en"],
+                np.column_stack([[0, 20e-6, 39.9e-6, 40.01e-6, 60e-6, 100e-6], en]))
+    with pytest.raises(MeasureError):
+        large_signal.bench_startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["guards_en.dat", "startup_en.dat", "guards_fast.dat"])
+def test_startup_with_a_case_missing_fails(tmp_path, name):
+    write_startup(tmp_path)
+    os.remove(tmp_path / name)
     with pytest.raises(MeasureError):
         large_signal.bench_startup(str(tmp_path))
 

@@ -43,9 +43,16 @@ def write_psrr(folder, drive, psrr, ripple):
     write_table(os.path.join(folder, f"psrr_{drive}.dat"), ["frequency", "psrr", "psrr", "ripple", "ripple"], rows)
 
 
+def write_psrr_code(folder, code, psrr):
+    rows = [[f, psrr.real, psrr.imag] for f in np.logspace(2, 7, 101)]
+    write_table(os.path.join(folder, f"psrr_code{code}.dat"), ["frequency", "psrr", "psrr"], rows)
+
+
 def test_psrr_reads_each_drive_from_its_own_run(tmp_path):
     write_psrr(str(tmp_path), "vss", complex(0, -0.25), complex(0.5, 0))
     write_psrr(str(tmp_path), "vmid", complex(0.01, 0), complex(0.1, 0))
+    write_psrr_code(str(tmp_path), 0, complex(0.02, 0))
+    write_psrr_code(str(tmp_path), 127, complex(0.02, 0))
     figures = large_signal.bench_psrr(str(tmp_path))
     assert figures["psrr_vss_100k_db"] == pytest.approx(-12.04, abs=0.01)
     assert figures["psrr_vmid_1k_db"] == pytest.approx(-40.0, abs=0.01)
@@ -58,10 +65,32 @@ def test_psrr_follows_the_frequency(tmp_path):
     for drive in ("vss", "vmid"):
         rows = [[f, 1e-3 * f / 1e3, 0.0, 1.0, 0.0] for f in freq]
         write_table(str(tmp_path / f"psrr_{drive}.dat"), ["frequency", "psrr", "psrr", "ripple", "ripple"], rows)
+    for code in (0, 127):
+        write_psrr_code(str(tmp_path), code, complex(0.02, 0))
     figures = large_signal.bench_psrr(str(tmp_path))
     assert figures["psrr_vss_1k_db"] == pytest.approx(-60.0, abs=0.05)
     assert figures["psrr_vss_100k_db"] == pytest.approx(-20.0, abs=0.05)
     assert figures["psrr_vss_1meg_db"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.1), (0.1, 0.01)])
+def test_psrr_reads_each_trim_code_from_its_own_run(tmp_path, low, high):
+    write_psrr(str(tmp_path), "vss", complex(0.5, 0), complex(0.5, 0))
+    write_psrr(str(tmp_path), "vmid", complex(0.03, 0), complex(0.1, 0))
+    write_psrr_code(str(tmp_path), 0, complex(0, low))
+    write_psrr_code(str(tmp_path), 127, complex(-high, 0))
+    figures = large_signal.bench_psrr(str(tmp_path))
+    assert figures["psrr_code0_100k_db"] == pytest.approx(20 * np.log10(low), abs=0.01)
+    assert figures["psrr_code127_100k_db"] == pytest.approx(20 * np.log10(high), abs=0.01)
+    assert figures["psrr_vmid_100k_db"] == pytest.approx(-30.46, abs=0.01)
+
+
+def test_psrr_without_a_trim_code_run_fails(tmp_path):
+    write_psrr(str(tmp_path), "vss", complex(0.5, 0), complex(0.5, 0))
+    write_psrr(str(tmp_path), "vmid", complex(0.03, 0), complex(0.1, 0))
+    write_psrr_code(str(tmp_path), 0, complex(0.01, 0))
+    with pytest.raises(MeasureError):
+        large_signal.bench_psrr(str(tmp_path))
 
 
 def test_psrr_without_one_run_fails(tmp_path):

@@ -9,6 +9,12 @@ xbias vdd 0 en ib0 ib1 ib2 0 ib4 bias
 ven en_drv 0 {vdd}
 ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 
+* REFERENCE READ FROM NETS
+* A copy of the bias cell's XRS held at the voltage of its top node carries the core's branch current.
+ereference reference 0 xbias.source 0 1
+vreference reference reference_body 0
+xreference reference_body 0 0 sky130_fd_pr__res_high_po w=1.41 l=107
+
 * OPEN LOOP, A0 TO A3 CURRENT
 * The loop is closed for DC only, through 1 Gohm and 1 F, so the response from 10 Hz up is open loop.
 xopen vdd 0 inp inn out ib0 opamp
@@ -41,7 +47,8 @@ vfin4 fin4 mid dc 0 ac 1
 
 .control
 op
-let ib_ua = @m.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+* IB0's current, four units against XMP4's two
+let ib_ua = 2 * i(vreference) * 1e6
 print ib_ua
 
 ac dec 20 10 1g
