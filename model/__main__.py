@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from model import bench, blocks, noise, offset, resonance, spice, thd
+from model import bench, blocks, noise, offset, resonance, spice, thd, trim
 from model.channel import Channel, agreement_pct
 from model.spice import ModelError
 
@@ -15,10 +15,14 @@ THD_PEAK = 4e-6    # A, motional current for THD
 
 
 def transistors(folder):
-    """The transistor channel at the same corner: Zt against frequency and each op-amp's DC input error."""
-    spice.block(folder, "channel")
+    """The transistor channel at the same corner: Zt against frequency, each op-amp's DC input error and the
+    trim's range."""
+    output = spice.block(folder, "channel")
     guards = spice.measure.guards(spice.table(folder, "guards.dat"))
     faults = spice.measure.guard_faults(guards)
+    for code in ("low", "middle", "high"):
+        checks = spice.measure.guards(spice.table(folder, f"guards_trim_{code}.dat"))
+        faults += [f"at trim code {code}: {fault}" for fault in spice.measure.guard_faults(checks)]
     if faults:
         raise ModelError("the transistor channel's operating point is void: " + "; ".join(faults))
     ac = spice.table(folder, "channel_ac.dat")
@@ -33,13 +37,16 @@ def transistors(folder):
     if not np.all(np.diff(current) > 0):
         raise ModelError("the two DC sweeps do not join into one rising sweep")
     errors = {stage: joined(f"error_{stage}") for stage in ("a0", "a1", "a2", "a3")}
-    return np.real(spice.column(ac, "frequency")), spice.column(ac, "zt"), current, errors, guards
+    trim_outputs = [spice.printed(output, f"trim_out_{code}") for code in ("low", "middle", "high")]
+    trim_range = trim.transistor_figures(*trim_outputs)
+    return np.real(spice.column(ac, "frequency")), spice.column(ac, "zt"), current, errors, guards, trim_range
 
 
 def figures(folder):
     parts = blocks.simulate(folder)
+    dac = trim.simulate(folder)
     channel = Channel(parts, bench.read())
-    freq, zt_transistors, current, errors, guards = transistors(folder)
+    freq, zt_transistors, current, errors, guards, trim_range = transistors(folder)
 
     zt_model = channel.zt(freq)
     model_100k = channel.zt(F_SIGNAL)
@@ -75,11 +82,13 @@ def figures(folder):
         "transistor_bw_mhz": bw_transistors,
         "sweep_ms": sweep_ms,
     }
+    values.update(trim.figures(dac, parts.rf))
+    values.update(trim_range)
     values.update(guards)
-    return parts, channel, values, (freq, zt_model), (offset_ppm, phase_deg)
+    return parts, channel, values, (freq, zt_model), (offset_ppm, phase_deg), dac
 
 
-def write_records(folder, parts, channel, temp, zt_curve, sweep):
+def write_records(folder, parts, channel, temp, zt_curve, sweep, dac):
     freq, zt_model = zt_curve
     rows = "\n".join(f"{f:.6e},{z.real:.6e},{z.imag:.6e}" for f, z in zip(freq, zt_model))
     (folder / "zt.csv").write_text("freq_hz,zt_re_ohm,zt_im_ohm\n" + rows + "\n")
@@ -103,6 +112,9 @@ def write_records(folder, parts, channel, temp, zt_curve, sweep):
         "v_divider_nv": parts.v_divider * 1e9,
         "offsets_mv": list(parts.offsets * 1e3),
         "noise_pa": {name: math.sqrt(value) * 1e12 for name, value in noise.terms(channel, temp).items()},
+        "trim_rt_kohm": dac.rt / 1e3,
+        "trim_source_kohm": {f"{code:07b}": value / 1e3 for code, value in dac.source.items()},
+        "trim_tap_v": {f"{code:07b}": value for code, value in dac.tap.items()},
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
@@ -110,8 +122,8 @@ def write_records(folder, parts, channel, temp, zt_curve, sweep):
 def main():
     try:
         folder = spice.run_folder()
-        parts, channel, values, zt_curve, sweep = figures(folder)
-        write_records(folder, parts, channel, float(os.environ["SIGNOFF_TEMP"]), zt_curve, sweep)
+        parts, channel, values, zt_curve, sweep, dac = figures(folder)
+        write_records(folder, parts, channel, float(os.environ["SIGNOFF_TEMP"]), zt_curve, sweep, dac)
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import bench, blocks, noise, offset, opamp, resonance, spice, thd  # noqa: E402
+from model import bench, blocks, noise, offset, opamp, resonance, spice, thd, trim  # noqa: E402
 from model.channel import Channel, agreement_pct  # noqa: E402
 from model.spice import ModelError  # noqa: E402
 
@@ -233,6 +233,65 @@ def test_array_units_fail_on_garbled_currents():
     with pytest.raises(ModelError):
         blocks.solve_units(voltages, currents)
 
+
+
+# TRIM
+
+def trim_output(rt=1.25e6, source_low=600.0, source_high=5e3, tap_low=0.5e-3, tap_high=1.785, vmid=0.9):
+    """What the trim block prints for a DAC of known Rt, source resistance and taps."""
+    lines = [f"low_vmid = {vmid!r}", f"high_vmid = {vmid!r}", f"middle_tap_open = {vmid!r}"]
+    for name, tap, source in (("low", tap_low, source_low), ("high", tap_high, source_high)):
+        current = (tap - vmid) / (rt + source)
+        lines += [f"{name}_tap_open = {tap!r}", f"{name}_tap_loaded = {vmid + current * rt!r}",
+                  f"{name}_current = {current!r}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_dac_from_its_open_and_loaded_taps():
+    dac = trim.from_printed(trim_output())
+    assert dac.rt == pytest.approx(1.25e6, rel=1e-9)
+    assert dac.source[trim.LOW] == pytest.approx(600.0, rel=1e-6)
+    assert dac.source[trim.HIGH] == pytest.approx(5e3, rel=1e-6)
+
+
+def test_trim_correction_is_rf_times_the_current_into_iin():
+    values = trim.figures(trim.from_printed(trim_output()), 10e3)
+    assert values["trim_corr_low_mv"] == pytest.approx(10e3 * (0.5e-3 - 0.9) / (1.25e6 + 600) * 1e3, rel=1e-9)
+    assert values["trim_corr_low_mv"] == pytest.approx(-7.1925, abs=1e-3)
+    assert values["trim_corr_high_mv"] == pytest.approx(7.0518, abs=1e-3)
+    assert values["trim_step_mv"] == pytest.approx((7.0518 + 7.1925) / 127, abs=1e-5)
+
+
+def test_trim_correction_follows_rf_and_rt():
+    base = trim.figures(trim.from_printed(trim_output()), 10e3)
+    double_rf = trim.figures(trim.from_printed(trim_output()), 20e3)
+    double_rt = trim.figures(trim.from_printed(trim_output(rt=2.5e6, source_low=1200.0, source_high=10e3)), 10e3)
+    assert double_rf["trim_corr_high_mv"] == pytest.approx(2 * base["trim_corr_high_mv"])
+    assert double_rt["trim_corr_high_mv"] == pytest.approx(base["trim_corr_high_mv"] / 2)
+
+
+def test_trim_block_with_a_reversed_current_fails():
+    text = trim_output().replace("high_current = ", "high_current = -")
+    with pytest.raises(ModelError):
+        trim.from_printed(text)
+
+
+def test_trim_block_missing_or_garbled_fails():
+    text = trim_output()
+    with pytest.raises(ModelError):
+        trim.from_printed(text.replace("low_tap_loaded", "low_tap_lost"))
+    with pytest.raises(ModelError):
+        trim.from_printed(text.replace("low_current = ", "low_current = x"))
+    with pytest.raises(ModelError):
+        trim.from_printed(text.replace("low_current = ", "low_current = 0 * "))
+
+
+def test_transistor_trim_range_against_the_middle_code():
+    values = trim.transistor_figures(-0.0725, -0.0005, 0.0695)
+    assert values["transistor_trim_corr_low_mv"] == pytest.approx(-7.2)
+    assert values["transistor_trim_corr_high_mv"] == pytest.approx(7.0)
+    with pytest.raises(ModelError):
+        trim.transistor_figures(float("nan"), 0.0, 0.07)
 
 def test_missing_block_table_fails(tmp_path):
     with pytest.raises(ModelError):

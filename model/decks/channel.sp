@@ -35,5 +35,35 @@ let error_a1 = v(xdut.tia_out) - v(xdut.xina.g1)
 let error_a2 = v(ref) - v(xdut.xina.g2)
 let error_a3 = v(xdut.xina.p) - v(xdut.xina.n)
 wrdata channel_dc_down.dat out_v error_a0 error_a1 error_a2 error_a3
+
+* TRIM AT 0000000, 1000000 AND 1111111
+* Each let comes again before its source, because a vector made after an analysis belongs to
+* that analysis's plot and is gone at the next op.
+let trim_supply = @vsup[dc]
+let trim_code = 0
+source $ROOT/benches/trim_code.ngs
+op
+let trim_out_low = v(out) - v(vmid)
+print trim_out_low
+set guard_file = guards_trim_low.dat
+source $ROOT/benches/guards.ngs
+
+let trim_supply = @vsup[dc]
+let trim_code = 64
+source $ROOT/benches/trim_code.ngs
+op
+let trim_out_middle = v(out) - v(vmid)
+print trim_out_middle
+set guard_file = guards_trim_middle.dat
+source $ROOT/benches/guards.ngs
+
+let trim_supply = @vsup[dc]
+let trim_code = 127
+source $ROOT/benches/trim_code.ngs
+op
+let trim_out_high = v(out) - v(vmid)
+print trim_out_high
+set guard_file = guards_trim_high.dat
+source $ROOT/benches/guards.ngs
 .endc
 .end
