@@ -26,6 +26,9 @@ TEMP_COLD = -40.0            # C
 TEMP_HOT = 125.0             # C
 SUPPLY_MATCH = 1e-6          # V, a recorded supply against the one the deck was to set
 
+# SWEEPS: every code, the two end codes, or none
+SWEEPS = {"all": (CODES, 1), "ends": (CODES, CODES - 1), "none": (0, 1)}
+
 # POINT KINDS, AS THE DECK MARKS THEM
 SEARCH, TRIMMED, VDD_LOW, VDD_HIGH, SWEEP, COLD, HOT = range(7)
 MOVES = {TRIMMED: "residual_mv", VDD_LOW: "residual_vdd_low_mv", VDD_HIGH: "residual_vdd_high_mv",
@@ -90,12 +93,30 @@ def transfer_figures(correction_mv):
     }
 
 
+def range_figures(codes, outputs, middle_code, middle_output):
+    """Correction at the INA input at the two end codes, against the search's first trial at 1000000."""
+    codes = [int(round(code)) for code in np.real(codes)]
+    if codes != [0, CODES - 1] or int(round(np.real(middle_code))) != MIDDLE:
+        raise MeasureError(f"the range needs codes 0, {MIDDLE} and {CODES - 1}, not {codes} and {middle_code}")
+    outputs = np.real(outputs)
+    return {
+        "corr_low_mv": float(outputs[0] - np.real(middle_output)) / INA_GAIN * 1e3,
+        "corr_high_mv": float(outputs[1] - np.real(middle_output)) / INA_GAIN * 1e3,
+    }
+
+
 # DECK
+
+def swept_codes(sweep):
+    end, step = SWEEPS[sweep]
+    return list(range(0, end, step))
+
 
 def deck(sweep):
     text = spice.render(DECK.read_text())
+    end, step = SWEEPS[sweep]
     for token, value in (("$SUPPLY_LOW", SUPPLY_LOW), ("$SUPPLY_HIGH", SUPPLY_HIGH), ("$TEMP_COLD", TEMP_COLD),
-                         ("$TEMP_HOT", TEMP_HOT), ("$SWEEP_CODES", CODES if sweep else 0)):
+                         ("$TEMP_HOT", TEMP_HOT), ("$SWEEP_CODES", end), ("$SWEEP_STEP", step)):
         text = text.replace(token, f"{value:g}")
     left = re.findall(r"\$[A-Z][A-Z_]*", text)
     if left:
@@ -104,7 +125,7 @@ def deck(sweep):
 
 
 def expected_kinds(sweep):
-    return [SEARCH] * BITS + [TRIMMED, VDD_LOW, VDD_HIGH] + [SWEEP] * (CODES if sweep else 0) + [COLD, HOT]
+    return [SEARCH] * BITS + [TRIMMED, VDD_LOW, VDD_HIGH] + [SWEEP] * len(swept_codes(sweep)) + [COLD, HOT]
 
 
 # READING
@@ -157,9 +178,13 @@ def figures(points, sweep):
                                               TEMP_HOT)
 
     correction = None
-    if sweep:
-        correction = transfer(points["code"][kind == SWEEP], points["out"][kind == SWEEP])
+    swept = kind == SWEEP
+    if sweep == "all":
+        correction = transfer(points["code"][swept], points["out"][swept])
         values.update(transfer_figures(correction))
+    elif sweep == "ends":
+        values.update(range_figures(points["code"][swept], points["out"][swept], points["code"][search][0],
+                                    points["out"][search][0]))
     return values, correction
 
 
@@ -177,9 +202,16 @@ def main():
         if not math.isfinite(run_supply):
             raise ModelError("SIGNOFF_VDD is not set to a supply")
         # A mismatch sample serves only the residual rows, so it runs the search and its moves but not
-        # the 128-code sweep, which is nine tenths of the bench's time. The range and step rows read
-        # the runs without a sample, which sweep every code.
-        sweep = not os.environ.get("SIGNOFF_SEED")
+        # the 128-code sweep, which is nine tenths of the bench's time. A row that needs every code
+        # says so with the parameter codes = 128; the others take the range from the two end codes.
+        if os.environ.get("SIGNOFF_SEED"):
+            sweep = "none"
+        elif os.environ.get("SIGNOFF_CODES") == str(CODES):
+            sweep = "all"
+        elif os.environ.get("SIGNOFF_CODES"):
+            raise ModelError(f"codes = {os.environ['SIGNOFF_CODES']}: the bench sweeps all {CODES} codes or the two ends")
+        else:
+            sweep = "ends"
         spice.simulate(folder, "trim", deck(sweep))
         cpu_s = sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2])
 

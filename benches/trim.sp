@@ -33,6 +33,7 @@ let trim_code = 64
 let trim_supply = @vsup[dc]
 let run_supply = @vsup[dc]
 let sweep_codes = $SWEEP_CODES
+let sweep_step = $SWEEP_STEP
 
 * SEARCH
 * A bit is kept while V(OUT) - V(VMID) is still below zero, so the search ends on the largest
@@ -85,7 +86,7 @@ while trim_code < sweep_codes
   op
   source $ROOT/benches/guards.ngs
   source $ROOT/benches/trim_point.ngs
-  let trim_code[0] = trim_code + 1
+  let trim_code[0] = trim_code + sweep_step
 end
 
 * TEMPERATURE MOVES

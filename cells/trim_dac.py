@@ -9,7 +9,7 @@ RT_UNITS = 25
 SEGMENT = "sky130_fd_pr__res_high_po w=0.69 l=3.125"
 RT_UNIT = "sky130_fd_pr__res_high_po w=0.69 l=105.05"
 GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16"
-GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
+GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
 INV_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 INV_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 EN_N = "sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
@@ -52,9 +52,12 @@ def string():
 
 def tree():
     lines = ["", "* TREE",
-             "* Seven transmission gates in series, each 0.73 kohm at ss, 1.62 V, -40 C with the tap",
-             "* at mid-supply, so the tree stays under 1% of Rt. The NMOS is 0.25 um long because at 0.15 um",
-             "* it leaks ten times more across an open gate at ff and 125 C."]
+             "* Seven transmission gates in series, each 0.8 kohm at ss, 1.62 V, -40 C with the tap",
+             "* at mid-supply, so the tree stays under 1% of Rt. Both devices are longer than their minimum",
+             "* because an open gate leaks into the selected path, and the string's resistance turns that",
+             "* into a step error. An open lvt PMOS whose source sits near VDD leaked 0.24 uA at 0.35 um,",
+             "* tt and 125 C, enough to make the transfer fall between codes 1011111 and 1100000. At 1 um it",
+             "* leaks 45 nA at ff and 125 C, and a standard-Vt PMOS would leave a gap near 1 V at ss, -40 C."]
     for level in range(BITS):
         bit = level
         for index in range(TAPS >> (level + 1)):

@@ -118,6 +118,7 @@ def test_transfer_needs_every_code_in_order():
 # POINT TABLE
 
 def points_rows(offset, sweep, iref=10e-6, supply=1.8):
+    sweep = {True: "all", False: "none"}.get(sweep, sweep)
     output = linear_output(offset)
     code, trials = search_on(output)
     rows = []
@@ -130,7 +131,7 @@ def points_rows(offset, sweep, iref=10e-6, supply=1.8):
     add(trim.TRIMMED, code, supply, output(code))
     add(trim.VDD_LOW, code, trim.SUPPLY_LOW, output(code) - 1e-4)
     add(trim.VDD_HIGH, code, trim.SUPPLY_HIGH, output(code) + 1e-4)
-    for level in range(128 if sweep else 0):
+    for level in trim.swept_codes(sweep):
         add(trim.SWEEP, level, supply, output(level))
     add(trim.COLD, code, supply, output(code) - 0.5e-3)
     add(trim.HOT, code, supply, output(code) + 1.15e-3)
@@ -139,11 +140,11 @@ def points_rows(offset, sweep, iref=10e-6, supply=1.8):
 
 def test_figures_of_a_whole_run(tmp_path):
     path = tmp_path / "trim_points.dat"
-    write_table(path, NAMES, points_rows(-2.05e-3, sweep=True))
-    points = trim.read_points(path, sweep=True)
+    write_table(path, NAMES, points_rows(-2.05e-3, sweep="all"))
+    points = trim.read_points(path, sweep="all")
     trim.check_supplies(points, 1.8)
     assert trim.all_guard_faults(points) == []
-    values, correction = trim.figures(points, sweep=True)
+    values, correction = trim.figures(points, sweep="all")
     assert values["code"] == 84
     assert values["residual_mv"] == pytest.approx((-2.05e-3 + 20 * STEP) / 10 * 1e3)
     assert values["residual_vdd_low_mv"] == pytest.approx(values["residual_mv"] - 0.01)
@@ -154,46 +155,66 @@ def test_figures_of_a_whole_run(tmp_path):
 
 def test_a_sample_run_has_no_sweep(tmp_path):
     path = tmp_path / "trim_points.dat"
-    write_table(path, NAMES, points_rows(3.35e-3, sweep=False))
-    values, correction = trim.figures(trim.read_points(path, sweep=False), sweep=False)
+    write_table(path, NAMES, points_rows(3.35e-3, sweep="none"))
+    values, correction = trim.figures(trim.read_points(path, sweep="none"), sweep="none")
     assert values["code"] == 30
     assert correction is None
     assert "step_min_mv" not in values
     with pytest.raises(MeasureError):
-        trim.read_points(path, sweep=True)
+        trim.read_points(path, sweep="all")
+
+
+@pytest.mark.parametrize("offset", [-2.05e-3, 3.35e-3])
+def test_a_run_without_a_sweep_takes_the_range_from_the_end_codes(tmp_path, offset):
+    path = tmp_path / "trim_points.dat"
+    write_table(path, NAMES, points_rows(offset, sweep="ends"))
+    values, correction = trim.figures(trim.read_points(path, sweep="ends"), sweep="ends")
+    assert correction is None
+    assert values["corr_low_mv"] == pytest.approx(-64 * STEP / 10 * 1e3)
+    assert values["corr_high_mv"] == pytest.approx(63 * STEP / 10 * 1e3)
+    assert "step_max_mv" not in values
+
+
+def test_range_from_the_wrong_codes_fails():
+    with pytest.raises(MeasureError):
+        trim.range_figures([0, 126], [-1e-3, 1e-3], 64, 0.0)
+    with pytest.raises(MeasureError):
+        trim.range_figures([0, 127], [-1e-3, 1e-3], 63, 0.0)
+    assert trim.range_figures([0, 127], [-2e-3, 1e-3], 64, -0.5e-3) == pytest.approx(
+        {"corr_low_mv": -0.15, "corr_high_mv": 0.15})
 
 
 def test_a_point_in_the_zero_state_voids_the_run(tmp_path):
-    rows = points_rows(3.35e-3, sweep=True)
+    rows = points_rows(3.35e-3, sweep="all")
     rows[50][5] = 1e-9
     path = tmp_path / "trim_points.dat"
     write_table(path, NAMES, rows)
-    faults = trim.all_guard_faults(trim.read_points(path, sweep=True))
+    faults = trim.all_guard_faults(trim.read_points(path, sweep="all"))
     assert len(faults) == 1 and "point 50" in faults[0]
 
 
 def test_a_supply_move_that_did_not_happen_fails(tmp_path):
-    rows = points_rows(3.35e-3, sweep=False)
+    rows = points_rows(3.35e-3, sweep="none")
     rows[8][3] = 1.8
     path = tmp_path / "trim_points.dat"
     write_table(path, NAMES, rows)
     with pytest.raises(MeasureError):
-        trim.check_supplies(trim.read_points(path, sweep=False), 1.8)
+        trim.check_supplies(trim.read_points(path, sweep="none"), 1.8)
 
 
 def test_missing_short_or_garbled_points_fail(tmp_path):
     path = tmp_path / "trim_points.dat"
     with pytest.raises(MeasureError):
-        trim.read_points(path, sweep=True)
-    write_table(path, NAMES, points_rows(3.35e-3, sweep=True)[:-1])
+        trim.read_points(path, sweep="all")
+    write_table(path, NAMES, points_rows(3.35e-3, sweep="all")[:-1])
     with pytest.raises(MeasureError):
-        trim.read_points(path, sweep=True)
-    write_table(path, NAMES, points_rows(3.35e-3, sweep=True))
+        trim.read_points(path, sweep="all")
+    write_table(path, NAMES, points_rows(3.35e-3, sweep="all"))
     text = path.read_text().splitlines()
     text[5] = text[5].replace("e-", "x-", 1)
     path.write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError):
-        trim.read_points(path, sweep=True)
+        trim.read_points(path, sweep="all")
 
 
 # DECK AND COMMAND
@@ -201,10 +222,11 @@ def test_missing_short_or_garbled_points_fail(tmp_path):
 def test_deck_fills_every_token(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    text = trim.deck(sweep=True)
+    text = trim.deck(sweep="all")
     assert "$" not in text
-    assert "let sweep_codes = 128" in text
-    assert "let sweep_codes = 0" in trim.deck(sweep=False)
+    assert "let sweep_codes = 128" in text and "let sweep_step = 1" in text
+    assert "let sweep_codes = 0" in trim.deck(sweep="none")
+    assert "let sweep_step = 127" in trim.deck(sweep="ends")
 
 
 def command(folder, log_text):
