@@ -77,8 +77,8 @@ overload:
 
 # one corner a run, so that each row line gives that corner's |mean| + 3 sigma and its range
 mismatch:
-	signoff sim -j 2 $(CROSSINGS) offset drift --corner ss_cold --samples 30
-	signoff sim -j 2 $(CROSSINGS) offset drift --corner ff_hot --samples 30
+	signoff sim -j 2 $(CROSSINGS) offset drift trim --corner ss_cold --samples 30
+	signoff sim -j 2 $(CROSSINGS) offset drift trim --corner ff_hot --samples 30
 
 swing:
 	signoff sim -j 2 $(CROSSINGS) swing --corner tt,ss_cold,ff_hot,ff_hot_vdd_low

@@ -107,6 +107,22 @@ def range_figures(codes, outputs, middle_code, middle_output):
 
 # DECK
 
+def sweep_mode(seed, codes):
+    """Which codes a run sweeps, from its sample seed and the row's parameter codes, which signoff may
+    write as 128.0."""
+    if seed:
+        return "none"
+    if not codes:
+        return "ends"
+    try:
+        count = float(codes)
+    except ValueError:
+        raise MeasureError(f"codes = {codes} is not a number") from None
+    if count != CODES:
+        raise MeasureError(f"codes = {codes}: the bench sweeps all {CODES} codes or the two ends")
+    return "all"
+
+
 def swept_codes(sweep):
     end, step = SWEEPS[sweep]
     return list(range(0, end, step))
@@ -204,14 +220,7 @@ def main():
         # A mismatch sample serves only the residual rows, so it runs the search and its moves but not
         # the 128-code sweep, which is nine tenths of the bench's time. A row that needs every code
         # says so with the parameter codes = 128; the others take the range from the two end codes.
-        if os.environ.get("SIGNOFF_SEED"):
-            sweep = "none"
-        elif os.environ.get("SIGNOFF_CODES") == str(CODES):
-            sweep = "all"
-        elif os.environ.get("SIGNOFF_CODES"):
-            raise ModelError(f"codes = {os.environ['SIGNOFF_CODES']}: the bench sweeps all {CODES} codes or the two ends")
-        else:
-            sweep = "ends"
+        sweep = sweep_mode(os.environ.get("SIGNOFF_SEED"), os.environ.get("SIGNOFF_CODES"))
         spice.simulate(folder, "trim", deck(sweep))
         cpu_s = sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2])
 

@@ -19,6 +19,9 @@ NOISE_LIMIT_PA = 4.0
 OFFSET_LIMIT_MV = 15.0
 RESONANCE_CORNER = "tt"
 RESONATOR = os.path.join(ROOT, "benches", "resonator.spice")
+TRIM_SUPPLY = 1.98
+TRIM_STEP_LIMIT_MV = 0.14
+TRIM_CODES = 128
 
 
 class PlotError(Exception):
@@ -125,6 +128,37 @@ def read_f0(path):
         return resonator_f0(path)
     except MeasureError as error:
         raise PlotError(str(error)) from None
+
+
+def read_trim_transfer(path):
+    """Correction at the INA input in mV for each code, as the trim bench writes it."""
+    code, correction = read_csv(path, ("code", "correction_mv"))
+    if not np.array_equal(code, np.arange(TRIM_CODES)):
+        raise PlotError(f"{path} does not hold every code from 0 to {TRIM_CODES - 1} in order")
+    return correction
+
+
+def run_folder(bench_folder, corner, **params):
+    """The one run folder of a corner whose name gives exactly these parameters, read as numbers
+    (signoff writes 27 or 27.0 alike)."""
+    found = []
+    for name in sorted(os.listdir(bench_folder)) if os.path.isdir(bench_folder) else []:
+        if not name.startswith(corner + "_"):
+            continue
+        rest = name[len(corner) + 1:].split("_")
+        if len(rest) % 2:
+            continue
+        given = dict(zip(rest[::2], rest[1::2]))
+        try:
+            same = given.keys() == params.keys() and all(float(given[key]) == value for key, value in params.items())
+        except ValueError:
+            same = False
+        if same:
+            found.append(os.path.join(bench_folder, name))
+    if len(found) != 1:
+        listed = ", ".join(f"{key} {value}" for key, value in params.items())
+        raise PlotError(f"{len(found)} run folders of {corner} with {listed} in {bench_folder}, not one")
+    return found[0]
 
 
 def read_offset_samples(folder, corner="tt"):
@@ -328,6 +362,27 @@ def draw_resonance(plt, run, sweep, out, notes):
     save(plt, figure, os.path.join(out, "resonance.png"), run)
 
 
+def draw_trim(plt, run, out):
+    figure, (transfer, steps) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
+    for corner, temp in CORNERS:
+        folder = run_folder(os.path.join(run, "spec", "trim"), corner, codes=TRIM_CODES, temp=temp, vdd=TRIM_SUPPLY)
+        correction = read_trim_transfer(os.path.join(folder, "trim_transfer.csv"))
+        codes = np.arange(TRIM_CODES)
+        transfer.plot(codes, correction, color=COLOURS[corner], label=corner_label(corner, temp))
+        steps.step(codes[1:], np.diff(correction), where="mid", color=COLOURS[corner])
+    steps.axhline(TRIM_STEP_LIMIT_MV, color="grey", linestyle=":", label=f"largest step, {TRIM_STEP_LIMIT_MV:g} mV")
+    steps.axhline(0, color="grey", linewidth=1)
+    transfer.set_ylabel("correction (mV)")
+    transfer.set_title(f"Trim transfer at the INA input, {TRIM_SUPPLY:g} V, extracted core with the DAC's schematic")
+    transfer.legend(loc="upper left")
+    steps.set_ylabel("step (mV)")
+    steps.set_xlabel("code (1000000 = 64, no correction)")
+    steps.set_ylim(0, 1.3 * TRIM_STEP_LIMIT_MV)
+    steps.legend(loc="lower right")
+    figure.tight_layout()
+    save(plt, figure, os.path.join(out, "trim.png"), run)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("run", nargs="?", default=os.path.join(ROOT, "build", "signoff", "channel"))
@@ -347,6 +402,7 @@ def main(argv):
         lambda: draw_noise(plt, arguments.run, arguments.out),
         lambda: draw_offset(plt, arguments.run, arguments.out),
         lambda: draw_resonance(plt, arguments.run, arguments.resonance, arguments.out, notes),
+        lambda: draw_trim(plt, arguments.run, arguments.out),
     ]
     for draw in drawings:
         error = None

@@ -263,3 +263,44 @@ def test_readers_import_without_matplotlib():
     check = "import sys, plots; sys.exit('matplotlib' in sys.modules)"
     result = subprocess.run([sys.executable, "-c", check], cwd=os.path.join(ROOT, "doc"))
     assert result.returncode == 0
+
+
+# TRIM
+
+def write_transfer(folder, values):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = "\n".join(f"{code},{float(value)!r}" for code, value in enumerate(values))
+    (folder / "trim_transfer.csv").write_text("code,correction_mv\n" + rows + "\n")
+
+
+def test_trim_transfer_read_back(tmp_path):
+    values = (np.arange(128) - 64) * 0.11
+    write_transfer(tmp_path, values)
+    assert np.allclose(plots.read_trim_transfer(str(tmp_path / "trim_transfer.csv")), values)
+
+
+@pytest.mark.parametrize("text", ["code,correction_mv\n0,1\n1,2\n", "code,correction\n" + "".join(
+    f"{code},0\n" for code in range(128)), "code,correction_mv\n" + "".join(f"{code},x\n" for code in range(128))])
+def test_short_or_garbled_trim_transfer_fails(tmp_path, text):
+    (tmp_path / "trim_transfer.csv").write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_trim_transfer(str(tmp_path / "trim_transfer.csv"))
+
+
+def test_run_folder_matches_parameters_as_numbers(tmp_path):
+    for name in ("tt_codes_128_temp_27_vdd_1.98", "tt_codes_128.0_temp_-40.0_vdd_1.98", "tt_temp_27_vdd_1.62",
+                 "ss_cold_codes_128_temp_27_vdd_1.98"):
+        (tmp_path / name).mkdir()
+    found = plots.run_folder(str(tmp_path), "tt", codes=128, temp=-40, vdd=1.98)
+    assert found.endswith("tt_codes_128.0_temp_-40.0_vdd_1.98")
+    found = plots.run_folder(str(tmp_path), "tt", codes=128, temp=27, vdd=1.98)
+    assert found.endswith("tt_codes_128_temp_27_vdd_1.98")
+
+
+def test_run_folder_missing_or_twice_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.run_folder(str(tmp_path), "tt", codes=128, temp=125, vdd=1.98)
+    (tmp_path / "tt_codes_128_temp_125_vdd_1.98").mkdir()
+    (tmp_path / "tt_codes_128.0_temp_125.0_vdd_1.98").mkdir()
+    with pytest.raises(plots.PlotError):
+        plots.run_folder(str(tmp_path), "tt", codes=128, temp=125, vdd=1.98)

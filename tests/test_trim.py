@@ -175,6 +175,16 @@ def test_a_run_without_a_sweep_takes_the_range_from_the_end_codes(tmp_path, offs
     assert "step_max_mv" not in values
 
 
+def test_sweep_follows_the_seed_and_the_codes_parameter():
+    assert trim.sweep_mode("", "128.0") == "all"
+    assert trim.sweep_mode(None, "128") == "all"
+    assert trim.sweep_mode("", None) == "ends"
+    assert trim.sweep_mode("7", "128") == "none"
+    for wrong in ("64", "all", "1280"):
+        with pytest.raises(MeasureError):
+            trim.sweep_mode("", wrong)
+
+
 def test_range_from_the_wrong_codes_fails():
     with pytest.raises(MeasureError):
         trim.range_figures([0, 126], [-1e-3, 1e-3], 64, 0.0)

@@ -207,6 +207,59 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
 - **Fix:** layout/heads.py counts the licon on every head of every drawn cell in `make layout`,
   and the item is listed in signoff/pending as a tool limit.
 
+### Trim transfer falling between codes when hot
+- **Failed:** the first trim tree used pfet_01v8_lvt at l = 0.35 um. The trim bench's sweep
+  (`signoff sim` of the trim bench with codes = 128, schematic DAC, extracted core) read a
+  smallest step of -0.017 mV at tt, 125 C, 1.62 V, and -0.324 mV at ff_hot, 125 C, 1.62 V,
+  between codes 1011111 and 1100000. At ff_hot and 1.98 V the largest step read 0.233 mV
+  against 0.14 mV.
+- **Cause:** an open gate whose other side sits near VDD has its PMOS at Vsg of about zero, and
+  the lvt PMOS leaks 0.24 uA there with 0.4 V across at 125 C. That current flows into the
+  selected path and through the string's Thevenin resistance, up to 32 kohm at the quarter taps.
+  The off branch sits above the path at 1011111 and below it at 1100000, so the error flips sign
+  across that transition.
+- **Tried first:** l = 0.7 um, which brought tt back to 0.085 mV and ff_hot to 0.040 mV.
+  A standard-Vt PMOS leaks under 1 nA but leaves the gate at 120 kohm near 1 V at ss, -40 C,
+  where the lvt NMOS has lost its overdrive.
+- **Fix:** the tree's PMOS are lvt, 20/1 um, 45 nA open at ff and 125 C. The smallest step at
+  125 C and 1.62 V reads 0.091 mV at tt and 0.070 mV at ff_hot. The NMOS went to 15/0.25 um for
+  the same reason. The tree stays at 0.8 kohm a level at ss, 1.62 V, -40 C (`make trim_dac`).
+
+### Trim string and divider leaking in power-down
+- **Failed:** the first powerdown runs drew 6.3 uA with EN low at ff_hot and 125 C, 1.78 uA of
+  it through the trim string's top switch (pfet_01v8, 0.15 um), and the VMID divider's top
+  switch leaked 0.67 uA. With both ends of the divider opened, MID kept its charge, from 0.90 V
+  at tt to 1.88 V at ff_hot, so the wake-up would have depended on how long EN had been low.
+- **Cause:** pfet_01v8 at 0.15 um leaks about 0.2 uA/um at ff and 125 C.
+- **Fix:** every switch and inverter on the power-down path is 0.35 um to 0.5 um long. The
+  divider's bottom device is held on, so MID drains to VSS through the lower half and the
+  filter always wakes from empty; it matches the top switch's 0.38 kohm, and the two move MID by
+  -0.19 mV to +0.23 mV (`make crossings`, vmid_div block bench).
+
+### Bias outputs moved by the EN devices
+- **Failed:** with pbias's pull-up gated from EN directly, the outputs fell 1.8% with EN at
+  0.7 VDD at ff_hot, and the first EN devices at 0.15 um took 0.55% off the outputs with EN
+  high and let 52 nA through the opened kick leg.
+- **Cause:** the pull-up on pbias began to conduct before EN reached the rail, and the short
+  PMOS leaked.
+- **Fix:** a second inverter drives the pull-up, and the EN devices are 0.5 um long. With EN
+  high the outputs are within 0.002% of the cell without them (bias block bench, schematic).
+
+### The EN edge in the start-up bench rang
+- **Failed:** a 10 ns EN edge left the 1 ohm supply node ringing from step to step under the
+  trapezoidal rule, which moved the reference reading by 1% at tt and 125 C.
+- **Fix:** the EN case of the startup bench integrates with Gear.
+
+### A sweep of the trim code is slow
+- **Failed:** a DC sweep of the code, and an operating point of each code started from the
+  last, both redo gmin stepping at every code. A whole sweep takes 200 s to 430 s of CPU.
+- **Cause:** Newton does not converge for this channel even from its own solution; the bias
+  cell together with an op-amp needs about 800 gmin iterations. An op-amp on an ideal reference
+  needs 7.
+- **Fix:** none in the circuit. The trim bench sweeps every code only where a row asks for
+  codes = 128 (the steps at 1.98 V and -40, 27, 125 C, and at 1.62 V and 125 C), takes the
+  range from the two end codes elsewhere, and sweeps nothing in a mismatch sample.
+
 ## Model
 
 ### THD 20 dB worse than the transistors
@@ -252,3 +305,5 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
 - **Cause:** the bias outputs are lvt, and ngspice reports a sourcing PMOS's drain current
   as positive.
 - **Fix:** the guard reads @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id] as it is.
+  The guards have since moved to the bias cell's labelled net (benches/reference.spice), so that
+  the drawn bias can be simulated extracted.
