@@ -5,9 +5,11 @@ The plan was reviewed twice before design work, by reading the specification, th
 and the kit's models, with hand calculation and no simulation. The first schematic was then
 reviewed by running it. Each finding below has its
 failing case, severity, fix and the bench, row or run that now covers it. The failing cases
-are the figures of the reviews. Figures quoted as covered come from ``signoff run
-signoff/channel.toml`` on 2026-12-24, with the drawn core (the op-amp and the INA's resistor
-array) extracted and the rest from schematics, unless the row names another run.
+are the figures of the reviews. Figures quoted as covered for findings 1 to 24 come from
+``signoff run signoff/channel.toml`` before the trim and the power-down, with the op-amp and
+the INA's resistor array extracted. Those for findings 25 to 37 come from the run with both
+modes built and the bias extracted as well, in which the other cells are schematics, unless
+the row names another run.
 
 First review
 ------------
@@ -268,3 +270,137 @@ circuit as it stood, and confirmed each case with a short run. Every finding is 
      - the model bench runs 32 op-amp followers on eight bias cells under the kit's
        mismatch with a fixed seed, at each corner
      - the model bench: vos_in_mv 4.04 at tt against the offset row's 4.26 mV
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed channel was read as netlists, layout scripts, the merged extraction and the
+pending list, and run in a clean clone with held-out cases. Findings 25 to 28 are repaired in
+the benches, the bias cell and the datasheet; 26 stays open as a fault of the sign-off tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 25
+     - The benches read the reference through a device of the bias schematic
+     - every deck saved the output device's drain current, which an extraction renumbers, so
+       the drawn bias could not be simulated in the channel
+     - minor
+     - the reference is read from the bias cell's labelled net ``source`` through a replica of
+       its resistor (benches/reference.spice), and the bias has its layout key in
+       signoff/channel.toml
+     - tests/test_reference.py; the guards of every channel bench and the startup row in
+       ``signoff run signoff/channel.toml``, with the bias extracted: 6.25 uA at worst (ss_cold, -40 C), the EN edge's case included
+   * - 26
+     - signoff's LVS passes a resistor head with no contact
+     - the array drawn with no licon under one head of R3a_2 passes LVS, extraction and the
+       ratio row
+     - serious for every drawn resistor
+     - a pending 'tool:' row; layout/heads.py counts the licon on every head of every drawn
+       cell
+     - ``make layout`` and tests/test_heads.py; signoff/pending
+   * - 27
+     - The op-amp cell alone is not a unity-gain follower into 10 kohm and 10 pF at every
+       corner
+     - opamp.toml's stretch pm reads 52.7 deg at ff_hot and 125 C, open loop into 10 kohm and
+       10 pF
+     - minor
+     - the datasheet states the loads and gains that the cell is stable with
+     - the datasheet's op-amp note, from ``signoff run signoff/opamp.toml`` (52.7 deg at
+       worst) and the loops bench (60.6 deg at worst in the channel)
+   * - 28
+     - The supply current triples from ss_cold to ff_hot
+     - 0.66 mA at ss_cold, 1.10 mA at tt, 2.02 mA at ff_hot
+     - minor
+     - given at every corner in the datasheet
+     - the supply bench at every corner: 0.653 mA at ss_cold, 1.102 mA at tt and 2.061 mA at ff_hot
+       (``signoff sim signoff/channel.toml supply``, extracted core)
+   * - 29
+     - The detected resonance moves with the channel's phase
+     - transistor AC sweep at Q = 10,000: -3.0 ppm at tt, -4.1 ppm at ss_cold, -2.2 ppm at
+       ff_hot
+     - minor
+     - none needed now; a calibration removes a fixed offset, and the sustaining loop starts
+       from these figures
+     - the model bench's resonance_error row and ``make resonance``
+
+Review of the plan's modes
+--------------------------
+
+One reviewer read the plan's offset trim, power-down, calibration, sustaining loop and drawn
+channel against the circuit, with hand calculation, plain decks on the schematic cells and a
+Monte Carlo of the search. The plan was mended before design work. The trim and the power-down
+are built; the calibration logic is not, and its two findings stay listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 30
+     - Six bits searched on the sign can't reach the trimmed residual
+     - the range forces a step of 0.215 mV or more; a sign search leaves 1.37 steps,
+       0.29 to 0.31 mV against 0.3
+     - serious
+     - seven bits, a step of at most 0.14 mV at 1.98 V, the ideal search held to 0.2 mV
+     - the trim bench's rows: trim_residual 0.139 mV at tt over 30 samples, trim_step
+       0.137 mV at worst
+   * - 31
+     - Each bit decided on one look at the channel's full-bandwidth noise
+     - OUT carries 0.63 mV rms at tt, 0.3 to 0.4 of a step at the INA input
+     - serious
+     - the comparator reads OUT - VMID through a low-pass near 10 kHz and waits 80 us a bit
+     - not built: the calibration logic stands in signoff/pending
+   * - 32
+     - The string's middle carries the whole supply ripple while VMID carries it filtered
+     - (OUT - VMID)/VDD at 100 kHz: -13.3 dB with Rt = 137 kohm and the middle at VDD/2
+     - serious for a user
+     - the string's middle node is tied to VMID
+     - the psrr_trim rows at each corner (-31.6 dB at tt at code 1000000) and the end codes
+       in the datasheet
+   * - 33
+     - The tree of gates sits in the current path
+     - one 1/0.15 um standard-Vt gate is 358 kohm at ss, 1.62 V, -40 C
+     - serious
+     - lvt transmission gates, 15/0.25 um NMOS and 20/1 um PMOS, Rt of 1.25 Mohm
+     - ``make trim_dac`` at ss_cold: the tree and EN switch are 0.43% of Rt
+       (doc/crossings.md); every code swept by the trim rows
+   * - 34
+     - Power-down puts the whole supply across the start-up device
+     - pbias held at VDD and nbias at VSS with kick left to its pull-up: 190 uA at tt
+     - serious
+     - with EN low the kick leg is opened and kick is held at VSS
+     - the powerdown rows (0.077 uA at tt, 4.2 uA at worst, against the 190 uA of the
+       case) and the startup bench's EN edge at every corner and temperature
+   * - 35
+     - The trim's noise budget left out two terms
+     - Rt = 137 kohm at ff_hot, 125 C: the trim adds 0.57 pA/rtHz, not 0.4
+     - minor
+     - Rt and the tap at 1.25 Mohm; channel budget 3.23 pA/rtHz
+     - the noise_trim row at codes 0000000, 1000000 and 1111111: 3.01 pA/rtHz at worst
+   * - 36
+     - The wake-up bound holds only for a current source
+     - a driven resonator settles with 2Q/w0, 350 us at Q = 50
+     - minor
+     - the wake-up row drives IIN from a current source, and the datasheet states the
+       resonator's own settling
+     - the wake_up row: 11.7 us at worst; the datasheet's power-down section
+   * - 37
+     - Arithmetic slip in the sustaining loop's note
+     - tan(4.81 deg)/2Q is 4.21 ppm, not 4.1
+     - minor
+     - corrected in the plan
+     - none needed

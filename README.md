@@ -23,45 +23,102 @@ offset, drift and noise drop out of the output. All five op-amps are one cell: a
 nfet_01v8_lvt folded-cascode input stage and a Miller-compensated class-A output stage,
 biased from one IB pin.
 
+Two modes sit beside the signal path. A seven-bit offset trim (trim_dac) injects a current
+into IIN from a res_high_po string across the supply, whose middle node is tied to VMID,
+through a tree of lvt transmission gates and Rt, so the correction at the INA input is
+Rf (Vtap - VMID)/Rt. EN low powers the channel down: the beta multiplier, the VMID divider and
+the trim string are switched off, and a pull-down cell holds OUT, VMID and TIA_OUT at VSS.
+
+## Pins
+
+| pin | direction | range | note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V | single supply, VSS = 0 |
+| IIN | input | virtual ground at VMID | linear to 4 uA peak, source up to 3 pF |
+| REF | input | VMID within 2 mV DC, 5 mV peak AC | gate of A2, biased from the VMID pin |
+| OUT | output | VMID +- 0.56 V at 1.62 V | 10 pF load, read against VMID |
+| VMID | output | VDD/2 +- 2% | 2 uA AC load at most |
+| EN | input, CMOS | VSS or VDD | high: on; low: every current off, OUT, VMID and TIA_OUT at VSS |
+| TRIM6 .. TRIM0 | input, CMOS | VSS or VDD | offset-binary trim code, 1000000 is no correction |
+
+EN and TRIM are gates with no DC current; below 0.3 VDD reads low and above 0.7 VDD high.
+Every bench ties EN high and the code to 1000000 through a 1 kohm driver
+(benches/mode_pins.spice) unless it tests a mode.
+
 ## Results
 
 Figures from `signoff run signoff/channel.toml` on 2026-12-24, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
-cap low). Rows with temperatures run every corner at -40, 27 and 125 C. The drawn core, the
-op-amp (all five instances) and the INA's resistor array, is simulated as extracted. The
-op-amp's extraction comes with its parallel fingers merged, as doc/failures.md explains. The
-bias cell, Rf with Cf and the VMID divider are simulated from their schematics. The offset
-and drift rows therefore run on the extracted core too, which is stricter than the schematic
-that the specification names for them.
+cap low). Rows with temperatures run every corner at -40, 27 and 125 C. The drawn cells, the
+op-amp (all five instances), the INA's resistor array and the bias cell, are simulated as
+extracted. The op-amp's extraction comes with its parallel fingers merged, as
+doc/failures.md explains. Rf with Cf, the VMID divider, the trim DAC and the pull-down cell
+are simulated from their schematics. The offset and drift rows therefore run on the extracted
+cells too, which is stricter than the schematic that the specification names for them.
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
 | transimpedance | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| bandwidth | >= 1 MHz | 2.56 | 1.82 | ss_cold -40 C | met |
+| bandwidth | >= 1 MHz | 2.57 | 1.79 | ss_cold -40 C | met |
 | function_typical | 75 to 125 kohm | 99.9 | 99.9 | tt | met |
 | function_corners | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 4.26 | 4.26 | tt | met |
-| cmrr, 20 samples a corner | >= 60 dB | 66.7 | 65.0 | ss_cold | met |
-| noise at 125 C | <= 4 pA/rtHz | 2.95 | 3.02 | ff_hot | met |
+| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 5.15 | 5.15 | tt | met |
+| cmrr, 20 samples a corner | >= 60 dB | 67.7 | 66.0 | ss_cold | met |
+| noise at 125 C | <= 4 pA/rtHz | 2.96 | 3.01 | ff_hot | met |
 | supply_current | <= 1.4 mA | 1.10 | 1.10 | tt | met |
-| pm_tia | >= 55 deg | 108.7 | 103.2 | ss_cold -40 C | met |
-| pm_ina_a1 | >= 55 deg | 69.9 | 61.6 | ff_hot 125 C | met |
-| pm_ina_a2 | >= 55 deg | 69.9 | 61.6 | ff_hot 125 C | met |
-| pm_ina_a3 | >= 55 deg | 88.3 | 82.6 | ff_hot 125 C | met |
-| pm_vmid | >= 55 deg | 68.9 | 63.2 | ff_hot -40 C | met |
-| startup | >= 3 uA | 10.1 | 6.46 | ss_cold -40 C | met |
-| startup_supply (project row) | <= 1.35 V | 0.89 | 1.23 | ss_cold -40 C | met |
+| pm_tia | >= 55 deg | 109.3 | 102.1 | ss_cold -40 C | met |
+| pm_ina_a1 | >= 55 deg | 69.3 | 60.6 | ff_hot 125 C | met |
+| pm_ina_a2 | >= 55 deg | 69.3 | 60.6 | ff_hot 125 C | met |
+| pm_ina_a3 | >= 55 deg | 88.3 | 82.4 | ff_hot 125 C | met |
+| pm_vmid | >= 55 deg | 69.0 | 64.2 | ff_hot -40 C | met |
+| startup, supply ramps and an EN edge | >= 3 uA | 9.99 | 6.25 | ss_cold -40 C | met |
+| startup_supply (project row) | <= 1.35 V | 0.90 | 1.24 | ss_cold -40 C | met |
 | model_agreement | within 5% | -0.04 | -0.05 | ss_cold | met |
-| drift (stretch), 30 samples | within 20 uV/C | 1.16 | 1.16 | tt | met |
-| thd (stretch, model) | <= -50 dB | -65.7 | -54.8 | ss_cold | met |
-| resonance_error (stretch, model) | reported | -3.06 ppm | -4.22 ppm | ss_cold | reported |
+| drift (stretch), 30 samples | within 20 uV/C | 1.58 | 1.58 | tt | met |
+| thd (stretch, model) | <= -50 dB | -65.7 | -54.0 | ss_cold | met |
+| resonance_error (stretch, model) | reported | -3.06 ppm | -4.31 ppm | ss_cold | reported |
+
+The project's own rows for the trim and the power-down, from the same run:
+
+| row | limit | tt, 27 C | worst | worst at | status |
+|---|---|---|---|---|---|
+| trim_range_low, 1.62 V | <= -6 mV | -6.46 | -6.40 | ff_hot 125 C | met |
+| trim_range_high, 1.62 V | >= 6 mV | 6.32 | 6.25 | ff_hot 125 C | met |
+| trim_step, 1.98 V, every code | <= 0.14 mV | 0.136 | 0.137 | ss_cold -40 C | met |
+| trim_monotonic, 1.98 V, every code | > 0 mV | 0.118 | 0.093 | ff_hot 125 C | met |
+| trim_monotonic_low_supply, 1.62 V, 125 C | > 0 mV | 0.091 (125 C) | 0.070 | ff_hot | met |
+| trim_residual, 30 samples | within 0.2 mV | 0.139 | 0.139 | tt | met |
+| trim_residual_cold, -40 C | within 0.6 mV | 0.258 | 0.258 | tt | met |
+| trim_residual_hot, 125 C | within 0.6 mV | 0.155 | 0.155 | tt | met |
+| trim_residual_vdd_low, 1.62 V | within 0.6 mV | 0.585 | 0.585 | tt | met |
+| trim_residual_vdd_high, 1.98 V | within 0.6 mV | 0.577 | 0.577 | tt | met |
+| trim_drift, 30 samples | within 5 uV/C | 1.52 | 1.52 | tt | met |
+| noise_trim, 125 C, codes 0, 64, 127 | <= 3.23 pA/rtHz | 2.96 | 3.01 | ff_hot, 1111111 | met |
+| psrr_trim_tt, 100 kHz, 1000000 | <= -31.2 dB | -31.6 | -31.6 | tt | met |
+| psrr_trim_ss_cold | <= -32.8 dB | | -33.2 | ss_cold | met |
+| psrr_trim_ff_hot | <= -29.9 dB | | -30.5 | ff_hot | met |
+| powerdown_supply_typical, EN low | <= 1 uA | 0.077 | 0.077 | tt | met |
+| powerdown_supply, EN low | <= 20 uA | 0.077 | 4.20 | ff_hot 125 C | met |
+| wake_up | <= 50 us | 10.1 | 11.7 | ss_cold 125 C | met |
+
+The trim residuals are |mean| + 3 sigma over 30 mismatch samples, each trimmed at tt, 27 C and
+1.8 V by seven successive approximations on the sign of V(OUT) - V(VMID) from operating points
+and then moved in temperature or supply with the same code. The residual rows at 1.62 V and
+1.98 V are the tightest, because a 10% supply change moves the correction by 10%. The
+supply-rejection rows hold each corner within 1 dB of its figure before the DAC
+(-32.2, -33.8 and -30.9 dB). A sweep of every code costs 200 s to 430 s of CPU, so the step
+rows run at each corner's own temperature; an earlier run of the same circuit at all three
+temperatures read the largest step between 0.134 and 0.137 mV and the smallest at 0.093 mV
+or more (doc/crossings.md).
 
 The phase-margin rows hold more than one loop. pm_ina_a1 and pm_ina_a2 are the smallest of
 each op-amp probed alone and of A1 and A2 probed together in common and differential mode.
 pm_vmid is the smaller of A4 with and without 10 pF on the VMID pin. The project also holds
 every loop to 60 deg as a goal of its own. startup_supply is the project's own row: the
 supply at which the reference reaches half its current on a 1 ms ramp. Everything still open
-is listed in signoff/pending, which CI prints. Every row is met. Two block budgets of the plan
+is listed in signoff/pending, which CI prints, with the parts of the plan that are not built
+yet (the calibration logic, the sustaining loop and the whole channel drawn). Every row is
+met. Two block budgets of the plan
 are missed and stay listed there with their recorded attempts (doc/failures.md): the
 op-amp's input noise, 13.1 and 14.8 nV/rtHz at tt and ss_cold, 125 C, against 12, and the
 mirror's gm/Id of 12.1 against the 8 that the offset budget asks of the loads, while the
@@ -85,6 +142,11 @@ transistor channel at 100 kHz, and model_agreement is the in-phase part of the m
 relative error, so a channel of the wrong sign reads -200%. One module for each part is in
 model/, with its block decks in model/decks/.
 
+The model also gives the trim's transfer, Rf (Vtap - VMID)/(Rt + Rsource), with Rt and the
+string's source resistance from a block run of trim_dac at the corner, and prints its range and
+step beside the transistor channel's range at the same corner (-7.19 and +7.04 mV against
+-7.18 and +7.03 mV at tt, 1.8 V).
+
 The drawn cells are each signed off alone, on their extracted netlists at the same three
 corners and temperatures (`signoff run signoff/opamp.toml` and `signoff/ina_res.toml`).
 
@@ -92,10 +154,11 @@ corners and temperatures (`signoff run signoff/opamp.toml` and `signoff/ina_res.
 |---|---|---|---|
 | opamp | 11434 um^2 (76.5 um x 149.5 um) | opamp.toml, open-loop gain at DC >= 80 dB into 10 kohm and 10 pF | 81.3 dB, ss_cold 125 C |
 | ina_res | 8707 um^2 (84.2 um x 103.1 um) | ina_res.toml, R3/R2 and 1 + 2 R1/Rg within 0.5% | 2.000 and 5.000 |
-| bias | 4730 um^2 (136.7 um x 34.6 um) | opamp.toml, drawn so that the op-amp's bench runs on drawn cells only | |
+| bias | 5757 um^2 (127.1 um x 45.3 um) | opamp.toml, drawn with its EN devices so that the op-amp's bench runs on drawn cells only | |
 
-The bias cell is drawn but the channel still simulates its schematic, because every bench
-reads the reference current through a device probe of the schematic. Layout plots are in
+The channel simulates the drawn bias extracted. Every bench reads the reference from the bias
+cell's labelled net at the top of its resistor, through a replica of that resistor at the run's
+corner (benches/reference.spice), because an extraction renumbers the cell's devices. Layout plots are in
 doc/ (opamp_layout.png, ina_res_layout.png, bias_layout.png). Crossings, overload, the tail's
 margin at the lowest input and mismatch at the extremes are run outside CI and recorded in
 doc/crossings.md.
@@ -107,13 +170,18 @@ benches at the typical corner and prints their figures. `make test` runs the tes
 project's own code. Both install what they import (numpy and pytest for Python 3, klayout
 for $PYTHON_EXE) on their first run. `make signoff` runs every configuration in signoff/, as
 CI does. `make crossings`, `make overload` and `make mismatch` are the longer runs outside
-CI, and `make plots` redraws the layout PNGs. `make psrr`, `make thd` and `make resonance` run
-the datasheet's benches on the extracted core, which no row uses, and `make swing` the output
-swing on the schematic. `make datasheet` then draws the datasheet's plots from the last whole
+CI, and `make plots` redraws the layout PNGs. `make crossings` also runs the power-down and
+the block benches of vmid_div, pulldown and trim_dac, `make trim_dac` records the trim tree's
+series resistance at ss_cold, and `make mismatch` runs the trim under mismatch at ss_cold and
+ff_hot. `make thd` and `make resonance` run the datasheet's benches on the extracted core,
+which no row uses, and `make swing` the output swing on the schematic. `make datasheet` then draws the datasheet's plots from the last whole
 run of signoff/channel.toml and from those runs (doc/plots.py, with matplotlib).
 
 The benches are plain ngspice decks in benches/, around the cells in cells/. Each one
-writes its vectors, and benches/measure.py turns them into figures. Every bench prints the
+writes its vectors, and benches/measure.py turns them into figures with the modules beside it
+(reading.py, small_signal.py, large_signal.py, block_benches.py, modes.py). The trim search
+is a command bench, benches/trim.py, which runs its own deck through signoff's netlist.
+cells/trim_dac.spice is typed out by cells/trim_dac.py. Every bench prints the
 reference current, V(VMID) - VDD/2 and V(TIA_OUT) - V(VMID) beside its figures and voids
 its run when the current is below 1 uA or either voltage is off by more than 50 mV. The
 layouts are klayout.db scripts in layout/, one for each drawn cell, writing build/gds/.
