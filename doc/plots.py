@@ -365,7 +365,8 @@ def draw_resonance(plt, run, sweep, out, notes):
 def draw_trim(plt, run, out):
     figure, (transfer, steps) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
     for corner, temp in CORNERS:
-        folder = run_folder(os.path.join(run, "spec", "trim"), corner, codes=TRIM_CODES, temp=temp, vdd=TRIM_SUPPLY)
+        # the sweep runs at the corner's own temperature, so its folder names no temp
+        folder = run_folder(os.path.join(run, "spec", "trim"), corner, codes=TRIM_CODES, vdd=TRIM_SUPPLY)
         correction = read_trim_transfer(os.path.join(folder, "trim_transfer.csv"))
         codes = np.arange(TRIM_CODES)
         transfer.plot(codes, correction, color=COLOURS[corner], label=corner_label(corner, temp))

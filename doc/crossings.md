@@ -169,24 +169,82 @@ by two thirds over ss_cold at the same supply and temperature. It holds there by
 
 ## Mismatch at the extremes
 
-The offset and drift rows are judged at tt. For the datasheet's minimum and maximum,
-`make mismatch` runs both benches with 30 fixed-seed samples at ss_cold and at ff_hot,
-one corner a run. signoff sim draws mismatch only for rows that carry samples, so
-benches/crossings.toml holds offset and drift rows with 30 samples and the 3 sigma
-statistic. Each row line then gives mean - 3 sigma and mean + 3 sigma, and the larger in
-magnitude is |mean| + 3 sigma. The runs are
-`signoff sim -j 2 benches/crossings.toml offset drift --corner ss_cold --samples 30` and the
-same with `--corner ff_hot` (schematic).
+The offset, drift and trim rows are judged at tt. For the datasheet's minimum and maximum,
+`make mismatch` runs the offset, drift and trim benches with 30 fixed-seed samples at
+ss_cold and at ff_hot, one corner a run. signoff sim draws mismatch only for rows that carry
+samples, so benches/crossings.toml holds offset, drift, trim_residual and trim_drift rows with
+30 samples and the 3 sigma statistic. Each row line then gives mean - 3 sigma and
+mean + 3 sigma, and the larger in magnitude is |mean| + 3 sigma. The runs are
+`signoff sim -j 4 benches/crossings.toml offset drift trim --corner ss_cold --samples 30` and
+the same with `--corner ff_hot` (schematic, with the trim DAC and the pull-down cell in the
+channel), on 2026-12-24.
 
 | figure | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | \|mean\| + 3 sigma | limit | status |
 |---|---|---|---|---|---|---|---|---|
-| offset at the INA input | ss_cold | 0.06 mV | 1.64 mV | -4.87 mV | 4.98 mV | 4.98 mV | 15 mV | met |
-| offset at the INA input | ff_hot | 0.06 mV | 1.45 mV | -4.27 mV | 4.40 mV | 4.40 mV | 15 mV | met |
-| drift at the TIA output | ss_cold | -0.03 uV/C | 0.30 uV/C | -0.94 uV/C | 0.88 uV/C | 0.94 uV/C | 20 uV/C | met |
-| drift at the TIA output | ff_hot | -0.09 uV/C | 0.81 uV/C | -2.53 uV/C | 2.34 uV/C | 2.53 uV/C | 20 uV/C | met |
+| offset at the INA input | ss_cold | -0.51 mV | 1.52 mV | -5.06 mV | 4.03 mV | 5.06 mV | 15 mV | met |
+| offset at the INA input | ff_hot | -0.48 mV | 1.35 mV | -4.52 mV | 3.55 mV | 4.52 mV | 15 mV | met |
+| drift at the TIA output | ss_cold | -0.03 uV/C | 0.31 uV/C | -0.97 uV/C | 0.92 uV/C | 0.97 uV/C | 20 uV/C | met |
+| drift at the TIA output | ff_hot | -0.02 uV/C | 0.83 uV/C | -2.51 uV/C | 2.47 uV/C | 2.51 uV/C | 20 uV/C | met |
+| trimmed offset at the INA input | ss_cold | -0.048 mV | 0.028 mV | -0.131 mV | 0.034 mV | 0.131 mV | 0.2 mV | met |
+| trimmed offset at the INA input | ff_hot | -0.057 mV | 0.032 mV | -0.154 mV | 0.039 mV | 0.154 mV | 0.2 mV | met |
+| trimmed drift at the TIA output | ss_cold | -0.01 uV/C | 0.31 uV/C | -0.96 uV/C | 0.93 uV/C | 0.96 uV/C | 5 uV/C | met |
+| trimmed drift at the TIA output | ff_hot | -0.03 uV/C | 0.81 uV/C | -2.48 uV/C | 2.41 uV/C | 2.48 uV/C | 5 uV/C | met |
 
-The drift bench sets its own temperatures (-40 C and 125 C), so at each corner it holds the
-corner's process, supply and passives across the whole range.
+The mean and sigma are read back from the two 3 sigma bounds of each row line. The drift bench
+sets its own temperatures (-40 C and 125 C), so at each corner it holds the corner's process,
+supply and passives across the whole range.
+
+At these corners the trim bench trims each sample at the corner's own supply and temperature,
+so its moved residuals are not those of the project's rows, which trim at tt, 27 C and 1.8 V.
+The bench line gives them as ranges over the 30 samples. A channel trimmed at 1.62 V and then
+run at 1.98 V (ss_cold) reads -0.77 mV to 1.22 mV, and one trimmed at 1.98 V and run at
+1.62 V (ff_hot) -1.06 mV to 0.38 mV: the correction is a fixed fraction of VDD, and a 22%
+supply step moves it by 22% of itself. The codes found span 31 to 121 at ss_cold and 43 to 110
+at ff_hot, inside the 0 to 127 of the range. A sample's search took 14 s to 26 s of CPU at
+ss_cold and 7 s to 12 s at ff_hot.
+
+## Modes at the crossings
+
+`make crossings` also runs the power-down bench and the block benches of the power-down's
+switch cell (pulldown), the VMID divider with its EN switches (vmid_div) and the trim DAC
+(trim_dac) at tt and the seven crossings, on the schematic, on 2026-12-24:
+`signoff sim -j 4 benches/crossings.toml powerdown pulldown vmid_div trim_dac --corner ...`
+with the crossings of the table at the top.
+
+| corner | supply with EN low (uA, <= 20) | wake-up (us, <= 50) | OUT, VMID, TIA_OUT with EN low (mV) | switch Ron (kohm) | switch leakage, EN high (nA) | divider error (mV) | divider current (uA) | tree and EN switch (% of Rt) | string (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.070 | 10.2 | 0.04, 0.22, 8.6 | 2.21 | 0.002 | 0.01 | 4.49 | 0.18 | 7.03 |
+| ss_cold_rc_nominal | 0.064 | 9.6 | 0.04, 0.19, 7.8 | 2.00 | 0.001 | -0.21 | 4.22 | 0.49 | 6.57 |
+| ff_hot_vdd_low | 3.87 | 10.3 | 2.2, 2.1, 13.5 | 3.30 | 0.042 | 0.10 | 3.75 | 0.23 | 5.96 |
+| ff_hot_rc_high | 3.87 | 12.0 | 2.3, 2.1, 13.3 | 3.30 | 0.042 | 0.09 | 3.29 | 0.20 | 5.25 |
+| ss_cold_rc_low | 0.064 | 7.8 | 0.04, 0.18, 7.8 | 2.00 | 0.001 | -0.25 | 4.95 | 0.58 | 7.66 |
+| ss_hot_rc_low | 0.208 | 8.4 | 0.19, 0.50, 15.3 | 3.96 | 0.024 | 0.31 | 4.53 | 0.41 | 7.16 |
+| tt_vdd_low | 0.069 | 9.8 | 0.05, 0.25, 9.7 | 2.50 | 0.002 | -0.07 | 4.04 | 0.29 | 6.33 |
+| tt_vdd_high | 0.070 | 10.3 | 0.04, 0.20, 7.8 | 2.01 | 0.002 | 0.07 | 4.94 | 0.13 | 7.74 |
+
+The supply current with EN low is the mean over five whole cycles at the end of 200 us with EN
+low, with the 4 uA peak input still flowing; the pins' levels are the peaks over the same
+cycles. TIA_OUT keeps a few millivolts because the input current flows on through Rf into the
+switch. The power-down rows of the project hold at every crossing: 3.87 uA at most against
+20 uA, and the wake-up 12.0 us at most against 50 us. The pull-down cell's switch leakage is
+read with EN high with the pins at mid-supply and at VDD - 0.2 V, and its Ron with EN low. The divider error is
+V(MID) - VDD/2 with EN high, which the EN switches in its legs set. The trim DAC's tree and
+EN switch stay under 0.6% of Rt everywhere, against the plan's 1%; the most is at
+ss_cold_rc_low, where Rt is low and the gates are slow.
+
+`make trim_dac` runs the same block bench at ss_cold (ss, 1.62 V, -40 C, res and cap high):
+the tree of seven gates is 5.69 kohm and the EN switch 0.22 kohm, 0.43% of Rt at 1.361 Mohm,
+with 5.79 uA in the string. At tt the sum is 0.18% and at ff_hot 0.15%
+(`signoff sim -j 3 benches/crossings.toml trim_dac --corner tt,ss_cold,ff_hot`).
+
+### The trim's steps at every temperature
+
+The trim_step and trim_monotonic rows sweep every code at 1.98 V at each corner's own
+temperature, because a sweep costs 200 s to 430 s of CPU. An earlier whole run of
+signoff/channel.toml on 2026-12-24, with the same circuit and those two rows at -40, 27 and
+125 C at each corner (extracted core), read the largest step between 0.134 mV and 0.137 mV over
+all nine conditions (0.137 mV at ss_cold and -40 C) and the smallest at 0.0925 mV or more
+(ff_hot, 125 C), so the corners' own temperatures hold the worst of both.
 
 ## Overload
 
@@ -254,7 +312,11 @@ of the resonator's signal, swept from 0 to +12 uA and from 0 to -12 uA in 0.02 u
 side out from zero so that the sweep never starts with OUT at a rail. The measurement fits
 OUT - VMID against the current within 1 uA of zero for the DC transimpedance, then walks out
 from zero on each side to where OUT falls 1% short of that line, and gives OUT - VMID there.
-`make swing` runs it at tt, ss_cold, ff_hot and ff at 1.62 V and 125 C (schematic).
+`make swing` runs it at tt, ss_cold, ff_hot and ff at 1.62 V and 125 C (schematic). The
+figures below are from the run before the trim and the power-down. With both modes in the
+channel the ff_hot and ff_hot_vdd_low runs give the same figures to the last digit, while tt
+and ss_cold run past signoff's 30-minute time-out (Design failures, The output swing's DC sweep
+runs past signoff's time-out).
 
 | corner | zt_dc_kohm | swing above VMID | swing below VMID |
 |---|---|---|---|

@@ -6,7 +6,8 @@ three-op-amp instrumentation amplifier (A1 and A2 with a gain of 5, A3 with a ga
 100 kohm from the input current to OUT, read against VMID, with at least 1 MHz of bandwidth
 into 10 pF. A buffer (A4) makes VMID, the one signal ground that sets the TIA's input, biases
 REF, drives the difference stage's reference and is the level OUT is read against. A
-beta-multiplier reference biases all five op-amps, which are one cell.
+beta-multiplier reference biases all five op-amps, which are one cell. A seven-bit offset trim
+(trim_dac) injects a correction current into IIN, and EN powers the whole channel down.
 
 ```
  drive ─┬─ Rm ─ Lm ─ Cm ─┐                      resonator (outside the channel)
@@ -17,6 +18,8 @@ beta-multiplier reference biases all five op-amps, which are one cell.
  REF (antiphase drive via Cref, biased from VMID) ► INP ┘        ▲ VR
  VMID buffer: divider, A4 ───────────────────────────────────────┴──► VMID pin
  bias: beta multiplier, start-up ── IB0..IB4 ──► A0 .. A4
+ trim_dac: string VDD..VSS, middle at VMID, tree by TRIM6..TRIM0, Rt ──► IIN
+ EN ──► bias, VMID divider, trim string; pulldown holds OUT, VMID, TIA_OUT at VSS when low
 ```
 
 OUT - VMID = 10 (V(REF) - V(TIA_OUT)), which is +100 kohm times the current into IIN when
@@ -27,15 +30,16 @@ the motional current is left.
 ## Sources of the figures
 
 Every figure below names its source. Most come from one whole run,
-`signoff run signoff/channel.toml` on 2026-12-24, which simulates the drawn core extracted
-(the op-amp in all five places, with its parallel fingers merged, and the INA's resistor
-array) and the bias cell, Rf with Cf and the VMID divider from their schematics. We call
-these "extracted core" below. The datasheet's own benches (supply rejection, THD, the
-detected resonance, supply current at the extreme corners) were run on the same netlists
-with `signoff sim signoff/channel.toml BENCH --corner ...` (`make psrr`, `make thd`, `make
-resonance`). Mismatch at the extreme corners and the output swing come from
+`signoff run signoff/channel.toml` on 2026-12-24, which simulates the drawn cells extracted
+(the op-amp in all five places, with its parallel fingers merged, the INA's resistor array
+and the bias cell) and Rf with Cf, the VMID divider, the trim DAC and the pull-down cell from
+their schematics. We call these "extracted core" below. Supply rejection, the trim and the
+power-down are benches of that run. The datasheet's other benches (THD, the detected
+resonance, the supply current at the extreme corners) were run on the same netlists with
+`signoff sim signoff/channel.toml BENCH --corner ...` (`make thd`, `make resonance`) on the
+same day. Mismatch at the extreme corners, the output swing and the trim DAC alone come from
 benches/crossings.toml, where every cell is simulated from its schematic (`make mismatch`,
-`make swing`). Model figures come from the model bench of the whole run.
+`make swing`, `make trim_dac`). Model figures come from the model bench of the whole run.
 
 ## Pins
 
@@ -47,6 +51,14 @@ benches/crossings.toml, where every cell is simulated from its schematic (`make 
 | REF | input | voltage, gate of A2 | VMID within 2 mV DC (no DC current), 5 mV peak AC |
 | OUT | output | voltage, read against VMID | VMID - 0.68 V to VMID + 0.68 V at 1% compression (ss_cold); see the swing rows |
 | VMID | output | voltage, mid-supply | VDD/2, 2 uA AC load at most, next stage's input up to 10 pF |
+| EN | input | CMOS logic, gates only | high: on; low: powered down, OUT, VMID and TIA_OUT at VSS |
+| TRIM6 .. TRIM0 | input | CMOS logic, gates only | offset-binary trim code, TRIM6 the MSB; 1000000 is no correction |
+
+EN and TRIM draw no DC current: they drive only gates, of inverters and switches in bias,
+vmid_div, trim_dac and pulldown.
+Drive them to VSS or VDD (below 0.3 VDD low, above 0.7 VDD high); every bench drives them
+through 1 kohm. One step of the code moves the settled output by at most 1.4 mV (0.14 mV at
+the INA input); no bench changes the code while the channel runs.
 
 ## Operating conditions
 
@@ -71,25 +83,29 @@ Min and max are over the three corners at the temperatures given. Typ is tt at 2
 |---|---|---|---|---|---|---|
 | transimpedance at 100 kHz | -40, 27, 125 C | 83.6 | 99.9 | 119.3 | kohm | extracted core, ac |
 | transimpedance, resonator driven at f0, 4 uA peak | -40, 27, 125 C | 83.6 | 99.9 | 119.3 | kohm | extracted core, func |
-| phase of Zt at 100 kHz | -40, 27, 125 C | -4.81 | -3.39 | -2.29 | deg | extracted core, ac |
-| -3 dB bandwidth into 10 pF | -40, 27, 125 C | 1.82 | 2.56 | 3.74 | MHz | extracted core, ac |
-| input-referred current noise at 100 kHz | 125 C | 2.90 | 2.95 | 3.02 | pA/rtHz | extracted core, noise |
-| offset at the INA input, \|mean\| + 3 sigma | 30 samples a corner | | 4.26 | 4.98 | mV | tt extracted core, ss_cold and ff_hot schematic |
-| offset at the INA input, mean - 3 sigma and mean + 3 sigma | 30 samples a corner | -4.87 (ss_cold) | -4.26 and 2.90 | 4.98 (ss_cold) | mV | as above |
-| offset drift at the TIA output, \|mean\| + 3 sigma | 30 samples a corner, -40 to 125 C | | 1.16 | 2.53 | uV/C | as above |
-| INA CMRR at DC, every sample | 20 samples a corner | 65.0 | 66.7 (least at tt) | | dB | extracted core, cmrr |
-| supply current, idle | | 0.664 (ss_cold) | 1.095 | 2.02 (ff_hot) | mA | extracted core, supply |
+| phase of Zt at 100 kHz | -40, 27, 125 C | -4.91 | -3.39 | -2.27 | deg | extracted core, ac |
+| -3 dB bandwidth into 10 pF | -40, 27, 125 C | 1.79 | 2.57 | 3.77 | MHz | extracted core, ac |
+| input-referred current noise at 100 kHz | 125 C, any trim code | 2.93 | 2.96 | 3.01 | pA/rtHz | extracted core, noise |
+| offset at the INA input, \|mean\| + 3 sigma | 30 samples a corner, no trim | | 5.15 | 5.15 (tt) | mV | tt extracted core, ss_cold and ff_hot schematic |
+| offset at the INA input, mean - 3 sigma and mean + 3 sigma | 30 samples a corner, no trim | -5.15 (tt) | -5.15 and 4.87 | 4.87 (tt) | mV | as above |
+| offset drift at the TIA output, \|mean\| + 3 sigma | 30 samples a corner, -40 to 125 C | | 1.58 | 2.51 (ff_hot) | uV/C | as above |
+| INA CMRR at DC, every sample | 20 samples a corner | 66.0 | 67.7 (least at tt) | | dB | extracted core, cmrr |
+| supply current, idle | | 0.653 (ss_cold) | 1.102 | 2.061 (ff_hot) | mA | extracted core, supply |
 | THD, 4 uA peak at 100 kHz | tt | | -69.4 | | dB | extracted core, FFT of a 1.6 ms transient (`make thd`) |
-| THD, 4 uA peak at 100 kHz | each corner | -77.5 (ff_hot) | -65.7 | -54.8 (ss_cold) | dB | model |
-| phase margin, TIA loop | -40, 27, 125 C | 103.2 | 108.7 | | deg | extracted core, loops |
-| phase margin, A1 and A2 | -40, 27, 125 C | 61.6 | 69.9 | | deg | extracted core, loops |
-| phase margin, A3 into 10 pF | -40, 27, 125 C | 82.6 | 88.3 | | deg | extracted core, loops |
-| phase margin, VMID buffer | -40, 27, 125 C | 63.2 | 68.9 | | deg | extracted core, loops |
-| reference current after a supply ramp | -40, 27, 125 C | 6.46 | 10.1 | 18.2 | uA | extracted core, startup |
-| supply at which the reference fires, 1 ms ramp | -40, 27, 125 C | 0.82 | 0.89 | 1.23 | V | extracted core, startup |
-| output swing above VMID, 1% compression | DC, at the corner's temperature | 0.686 (ss_cold) | 0.786 | 0.884 (ff_hot) | V | schematic, swing (`make swing`) |
-| output swing below VMID, 1% compression | DC, at the corner's temperature | 0.684 (ss_cold) | 0.888 | 0.963 (ff_hot) | V | schematic, swing (`make swing`) |
+| THD, 4 uA peak at 100 kHz | each corner | -77.9 (ff_hot) | -65.7 | -54.0 (ss_cold) | dB | model |
+| phase margin, TIA loop | -40, 27, 125 C | 102.1 | 109.3 | | deg | extracted core, loops |
+| phase margin, A1 and A2 | -40, 27, 125 C | 60.6 | 69.3 | | deg | extracted core, loops |
+| phase margin, A3 into 10 pF | -40, 27, 125 C | 82.4 | 88.3 | | deg | extracted core, loops |
+| phase margin, VMID buffer | -40, 27, 125 C | 64.2 | 69.0 | | deg | extracted core, loops |
+| reference current after a supply ramp or an EN edge | -40, 27, 125 C | 6.25 | 9.99 | 18.1 | uA | extracted core, startup |
+| supply at which the reference fires, 1 ms ramp | -40, 27, 125 C | 0.81 | 0.90 | 1.24 | V | extracted core, startup |
+| output swing above VMID, 1% compression | DC, at the corner's temperature | 0.686 (ss_cold) | 0.786 | 0.884 (ff_hot) | V | schematic, swing (`make swing`); tt and ss_cold from the run before the trim and power-down |
+| output swing below VMID, 1% compression | DC, at the corner's temperature | 0.684 (ss_cold) | 0.888 | 0.963 (ff_hot) | V | as above |
 | model against transistors, Zt at 100 kHz | each corner | -0.05 | -0.04 | -0.03 | % | model bench |
+| supply current, EN low | -40, 27, 125 C | 0.071 | 0.077 | 4.20 (ff_hot, 125 C) | uA | extracted core, powerdown |
+| wake-up from EN rising, current source at IIN | -40, 27, 125 C | 8.5 | 10.1 | 11.7 (ss_cold, 125 C) | us | extracted core, powerdown |
+| offset trim range at the INA input, each side, 1.62 V | -40, 27, 125 C | 6.25 (ff_hot, 125 C) | 6.32 and 6.46 | | mV | extracted core, trim |
+| trimmed offset at the INA input, \|mean\| + 3 sigma | tt, 27 C, 30 samples | | 0.139 | | mV | extracted core, trim |
 
 The transimpedance follows Rf, which moves with the resistor corner and with temperature:
 the highest value is at ss_cold (resistors high) at 125 C and the lowest at ff_hot
@@ -100,8 +116,13 @@ with temperature and at the fast corner, because the beta multiplier runs a curr
 The output swing is where OUT falls 1% short of the DC transimpedance times the input
 current, from a DC sweep of the current into IIN. Its least, 0.68 V on either side of VMID
 at ss_cold, is 6.2 uA of input current there, 1.5 times the linear range of 4 uA peak. With
-ff devices at 1.62 V and 125 C it reads 0.718 V above and 0.785 V below VMID.
-
+ff devices at 1.62 V and 125 C it reads 0.718 V above and 0.785 V below VMID. The ff figures
+come from `make swing` with the trim DAC and the pull-down cell in the channel, and match the
+run before them to the last digit. At tt and ss_cold the same bench now runs past signoff's
+30-minute time-out (Design failures, The output swing's DC sweep runs past signoff's
+time-out), so their figures are from the run before the trim and the power-down. Both modes
+add, with EN high, only a 1.25 Mohm path into IIN and off switches on OUT, VMID and TIA_OUT,
+so they are not expected to move the swing; that expectation is not run.
 ![Transimpedance against frequency](zt.png)
 
 ![Input-referred noise at 125 C](noise.png)
@@ -120,18 +141,34 @@ far end too and cancels, and what is left comes through Cp (IIN to VSS) and the 
 supply rejection. Every bench of the project drives the resonator that way, from a copy of
 VMID.
 
-(OUT - VMID)/VDD, ripple on the supply through 1 ohm, no input (extracted core, `make psrr`):
+(OUT - VMID)/VDD, ripple on the supply through 1 ohm, no input, trim code 1000000 unless
+the row gives another (extracted core, the psrr bench of the whole run):
 
-| corner | drive referenced to | 1 kHz | 100 kHz | 1 MHz |
-|---|---|---|---|---|
-| tt | VSS | -60.3 dB | -12.2 dB | -23.8 dB |
-| tt | VMID | -63.0 dB | -32.2 dB | -24.9 dB |
-| ss_cold | VSS | -59.0 dB | -12.7 dB | -24.8 dB |
-| ss_cold | VMID | -60.9 dB | -33.8 dB | -25.5 dB |
-| ff_hot | VSS | -60.9 dB | -11.7 dB | -22.9 dB |
-| ff_hot | VMID | -63.9 dB | -30.9 dB | -24.4 dB |
+| corner | drive referenced to | trim code | 1 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|---|---|
+| tt | VSS | 1000000 | -60.0 dB | -12.2 dB | -24.3 dB |
+| tt | VMID | 1000000 | -62.6 dB | -31.6 dB | -25.4 dB |
+| tt | VMID | 0000000 | -28.1 dB | -29.2 dB | -25.3 dB |
+| tt | VMID | 1111111 | -28.0 dB | -26.9 dB | -26.1 dB |
+| ss_cold | VSS | 1000000 | -58.6 dB | -12.7 dB | -25.7 dB |
+| ss_cold | VMID | 1000000 | -60.6 dB | -33.2 dB | -26.5 dB |
+| ss_cold | VMID | 0000000 | -28.0 dB | -30.6 dB | -26.8 dB |
+| ss_cold | VMID | 1111111 | -27.8 dB | -25.7 dB | -26.0 dB |
+| ff_hot | VSS | 1000000 | -60.6 dB | -11.7 dB | -23.1 dB |
+| ff_hot | VMID | 1000000 | -63.5 dB | -30.5 dB | -24.7 dB |
+| ff_hot | VMID | 0000000 | -28.1 dB | -28.1 dB | -24.4 dB |
+| ff_hot | VMID | 1111111 | -28.4 dB | -28.5 dB | -26.7 dB |
 
-VMID itself carries -6.0 dB of the ripple at 1 kHz, -12.4 dB at 100 kHz and -31.5 dB at
+At the middle code the trim's tap sits at VMID and adds nothing: the figures at 100 kHz are
+within 0.6 dB of the channel's before the trim was added (-32.2, -33.8 and -30.9 dB), which
+the psrr_trim rows hold to 1 dB. Away from the middle the correction is a fixed fraction of
+the supply, because the string runs from VSS to VDD, so OUT carries 10 times the correction
+times the supply's relative ripple. At the end codes the correction is 0.4% of VDD at the INA
+input, so OUT carries 4% of the ripple, -28 dB, flat from DC up. At 100 kHz this adds to the channel's own response in phase at one end and against
+it at the other. A supply with 1 mV of ripple thus puts 40 uV on OUT at the end codes, the
+same effect that the trim_residual_vdd_low and trim_residual_vdd_high rows hold at DC.
+
+VMID itself carries -6.0 dB of the ripple at 1 kHz, -12.4 dB at 100 kHz and -31.9 dB at
 1 MHz at tt, so a next stage that reads OUT against VMID sees the figures above, and one that
 reads OUT against VSS sees VMID's ripple as well.
 
@@ -146,16 +183,116 @@ Q = 10,000 the detected resonance reads:
 |---|---|---|---|
 | tt, 27 C | -3.39 deg (transistors), -3.50 deg (model) | -3.06 ppm | model |
 | tt, 27 C | | -2.97 ppm | extracted core, AC sweep (`make resonance`) |
-| ss_cold, -40 C | -4.81 deg (transistors), -4.99 deg (model) | -4.22 ppm | model |
-| ff_hot, 125 C | -2.29 deg (transistors), -2.36 deg (model) | -2.22 ppm | model |
+| ss_cold, -40 C | -4.91 deg (transistors), -5.08 deg (model) | -4.31 ppm | model |
+| ff_hot, 125 C | -2.27 deg (transistors), -2.34 deg (model) | -2.20 ppm | model |
 
 The sweep covers +-100 ppm in 2001 steps, with the feedthrough (Cft = 0.5 pF) and its
-replica on REF. The model's sweep takes 2.0 ms at tt (sweep_ms of the model bench), against 0.62 s of
-ngspice analysis for the same sweep of the transistor channel at tt (`make resonance`),
-about 310 times as long. A fixed phase error is a fixed frequency offset, so it can be calibrated out with the
+replica on REF. The model's sweep takes 1.1 ms at tt (sweep_ms of the model bench), against 4.3 s
+of ngspice analysis for the same sweep of the transistor channel at tt (`make resonance`, with the
+trim DAC's 679 devices in the netlist), about 4000 times as long. A fixed phase error is a fixed frequency offset, so it can be calibrated out with the
 resonator's characterisation; its spread over corners is 2 ppm.
 
 ![Phase near resonance at Q = 10,000](resonance.png)
+
+## Offset trim
+
+The trim cancels the channel's own offset. A string of 128 res_high_po segments runs from VSS
+to VDD with its middle node tied to VMID; a seven-level tree of lvt transmission gates,
+steered by TRIM6..TRIM0, picks a tap, and Rt (25 res_high_po units, 1.25 Mohm nominal) carries the tap's voltage
+against VMID into IIN. The correction referred to the INA input is
+
+    Vcorr = Rf (Vtap - VMID) / (Rt + Rtree + Rstring)
+
+which is zero at 1000000 and grows with the code. The code is offset binary: 0000000 gives
+the most negative correction and 1111111 the most positive. With EN low the string is opened
+at both ends, so it draws nothing.
+
+The code is found by seven successive approximations, MSB first, keeping each bit whose trial
+still leaves V(OUT) - V(VMID) below zero (the trim bench; the calibration logic that will
+do it on chip is not built yet). All figures are from the trim bench of the whole run,
+extracted core with the DAC's schematic; the residuals and drift come from 30 mismatch
+samples at tt, each trimmed at 27 C and 1.8 V and then moved with its code held.
+
+| figure | condition | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|
+| correction at 0000000 | 1.62 V, least of -40, 27, 125 C | -6.45 (125 C) | -6.50 (125 C) | -6.40 (125 C) | mV |
+| correction at 1111111 | 1.62 V, least of -40, 27, 125 C | 6.30 (125 C) | 6.36 (125 C) | 6.25 (125 C) | mV |
+| largest step, every code | 1.98 V, the corner's temperature | 0.136 | 0.137 | 0.134 | mV |
+| smallest step, every code | 1.98 V, the corner's temperature | 0.118 | 0.120 | 0.093 | mV |
+| smallest step, every code | 1.62 V, 125 C | 0.091 | 0.097 | 0.070 | mV |
+| trimmed offset, \|mean\| + 3 sigma | 27 C, 1.8 V | 0.139 | | | mV |
+| trimmed at 27 C, then at -40 C | | 0.258 | | | mV |
+| trimmed at 27 C, then at 125 C | | 0.155 | | | mV |
+| trimmed at 1.8 V, then at 1.62 V | | 0.585 | | | mV |
+| trimmed at 1.8 V, then at 1.98 V | | 0.577 | | | mV |
+| trimmed drift at the TIA output, \|mean\| + 3 sigma | -40 to 125 C | 1.52 | | | uV/C |
+| input-referred noise at 100 kHz, codes 0000000 / 1000000 / 1111111 | 125 C | 2.960 / 2.961 / 2.961 | 2.929 / 2.929 / 2.929 | 3.012 / 3.012 / 3.012 | pA/rtHz |
+
+Each step is the correction's change between neighbouring codes. The step is largest at the
+top of the supply, where the string's tap spacing, VDD/128, is widest, and the range is least
+at the bottom. The smallest steps were read at ff_hot and 125 C, where several levels of the
+tree switch at once: 0.093 mV from 95 to 96, 0.108 mV from 111 to 112 and 0.113 mV from 79 to
+80 at 1.98 V (the plot below). Every step stays above zero, so the transfer is monotonic at
+every corner run. A sign search ends within one step of
+zero, so the trimmed residual is at most one step, 0.14 mV, plus the spread of the step
+itself. A trim taken at 1.8 V holds within 0.6 mV over the supply range, but only just
+(0.585 mV), because the correction is a fixed fraction of VDD and moves by 10% of itself from
+1.8 V to 1.62 V or 1.98 V, up to 0.7 mV for a channel that needs the whole range. A chip that
+trims at its own supply removes that term.
+
+The DAC alone (`make trim_dac`, schematic, ss, 1.62 V, -40 C, the tap at mid-supply): the tree
+of seven gates in series is 5.69 kohm and the EN switch 0.22 kohm, 0.43% of Rt (1.361 Mohm
+there), against the plan's 1%. At tt it is 0.18% and at ff_hot 0.15%. The string draws 5.79 uA
+there, 7.03 uA at tt and 8.49 uA at ff_hot, from the same block run at each corner.
+
+Outside CI, the same bench under 30 mismatch samples at ss_cold and ff_hot on the schematic
+(`make mismatch`, doc/crossings.md) reads a trimmed offset of 0.131 mV at ss_cold and
+0.154 mV at ff_hot (|mean| + 3 sigma, each sample trimmed at the corner itself), and a
+trimmed drift of 0.96 and 2.48 uV/C.
+
+![Trim transfer and steps at 1.98 V](trim.png)
+
+## Power-down
+
+EN low stops every current of the channel: the beta multiplier's devices are held off and its
+start-up leg opened with kick held at VSS, the VMID divider and the trim string are opened,
+and the pull-down cell holds OUT, VMID and TIA_OUT at VSS through 1/0.5 um switches, so that
+no op-amp input floats. With its reference gone each op-amp's bias falls to zero. EN high
+releases them, the start-up fires again and the channel settles.
+
+Supply current with EN low, averaged over five whole cycles at the end of 200 us with EN low,
+from a settled transient with a 4 uA peak, 100 kHz current still flowing into IIN (extracted
+core, the powerdown bench of the whole run):
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 0.072 uA | 0.077 uA | 0.897 uA |
+| ss_cold | 0.071 uA | 0.076 uA | 0.215 uA |
+| ff_hot | 0.072 uA | 0.089 uA | 4.20 uA |
+
+At 125 C the figure is the leakage of the devices held off, which rises with temperature and
+is largest with ff devices; the bench reads only the total. At and below 27 C the current still falls slowly at the end of
+the EN-low part, because each op-amp's PMOS gates drift up on their own diodes' subthreshold
+current, so those figures are upper bounds.
+
+Wake-up, from EN rising through VDD/2 to OUT - VMID staying within 1% of its settled amplitude,
+with a 4 uA peak, 100 kHz current into IIN from a 1 Mohm, 2 pF source:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 9.9 us | 10.1 us | 10.5 us |
+| ss_cold | 10.9 us | 11.2 us | 11.7 us |
+| ff_hot | 8.5 us | 8.7 us | 9.0 us |
+
+These are the channel's own times, with a current source at IIN. A driven resonator adds its
+own settling: its motional current builds up with the time constant 2Q/w0, 159 us at Q = 50 and
+100 kHz, and about 3.7 time constants pass before it is within 1% of its final amplitude. With
+the drive on all the time, and the resonator still ringing when EN rises, the channel's figure
+stands; after a stop of the drive, the resonator's time sets the wake-up.
+
+Outside CI, `make crossings` runs the power-down at the eight crossings of doc/crossings.md on
+the schematic: 0.064 uA to 3.87 uA with EN low (the most at ff, 1.62 V, 125 C) and a wake-up
+of 7.8 us to 12.0 us.
 
 ## Model
 
@@ -165,20 +302,48 @@ from the whole run, beside the transistors' (extracted core):
 
 | figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| Zt at 100 kHz (kohm) | 99.82 | 99.85 | 109.51 | 109.56 | 90.92 | 90.95 |
-| phase at 100 kHz (deg) | -3.50 | -3.39 | -4.99 | -4.81 | -2.36 | -2.29 |
-| bandwidth (MHz) | 2.39 | 2.56 | 1.70 | 1.82 | 3.49 | 3.74 |
-| noise at 100 kHz (pA/rtHz) | 2.67 at 27 C | | 2.35 at -40 C | | 3.03 at 125 C | 3.02 at 125 C |
-| offset, \|mean\| + 3 sigma (mV) | 4.04 | 4.26 | 4.34 | 4.98 (schematic) | 3.70 | 4.40 (schematic) |
-| THD at 4 uA peak (dB) | -65.7 | -69.4 | -54.8 | | -77.5 | |
+| Zt at 100 kHz (kohm) | 99.82 | 99.85 | 109.50 | 109.56 | 90.92 | 90.95 |
+| phase at 100 kHz (deg) | -3.50 | -3.39 | -5.08 | -4.91 | -2.34 | -2.27 |
+| bandwidth (MHz) | 2.39 | 2.57 | 1.67 | 1.79 | 3.51 | 3.77 |
+| noise at 100 kHz (pA/rtHz) | 2.67 at 27 C | | 2.37 at -40 C | | 3.02 at 125 C | 3.01 at 125 C |
+| offset, \|mean\| + 3 sigma (mV) | 4.59 | 5.15 | 4.80 | 5.06 (schematic) | 4.37 | 4.52 (schematic) |
+| THD at 4 uA peak (dB) | -65.7 | -69.4 | -54.0 | | -77.9 | |
+| trim correction at 0000000 (mV) | -7.19 | -7.18 | -6.53 | -6.52 | -7.84 | -7.82 |
+| trim correction at 1111111 (mV) | 7.04 | 7.03 | 6.39 | 6.38 | 7.67 | 7.65 |
+| mean trim step (mV) | 0.112 | | 0.102 | | 0.122 | |
 
-The model's bandwidth reads 5% to 7% low. Each op-amp is a Norton source into its own load,
+The model's bandwidth reads about 7% low. Each op-amp is a Norton source into its own load,
 taken in the differential mode for A1 and A2, and each stage's loop comes out about 1% too
 weak at 3 MHz. The model's THD sums the harmonics of the four op-amps in phase, which is the
 worst case, and reads 3.7 dB worse than the transistors' FFT at tt. The noise is the
 transistors' within 0.3% where both were run at the same temperature. The model's offset is
 from 32 op-amp followers and the transistors' from 30 channels, so the two are separate
-draws of the same spread.
+draws of the same spread. The trim's figures are at each corner's own supply (1.8, 1.62 and
+1.98 V) and 27, -40 and 125 C; the model's transfer is Rf (Vtap - VMID)/(Rt + Rsource), with
+Rt and the string's source resistance at the tap from a block run of trim_dac at the corner,
+and it reads the end codes within 0.2% of the transistors'. Its step is the mean over the 127
+steps; the transistors' steps are in the offset trim section.
+
+## The op-amp cell on its own
+
+All five op-amps are one cell, and the channel holds every loop it closes to 60 deg or more
+(the loops bench: 60.6 deg at worst, A1 and A2 at ff_hot and 125 C). The cell alone, open
+loop into 10 kohm to VDD/2 and 10 pF on its own drawn bias cell (`signoff run
+signoff/opamp.toml`, extracted), gives:
+
+| figure | least | at | tt, 27 C | greatest | at |
+|---|---|---|---|---|---|
+| open-loop gain at DC | 81.3 dB | ss_cold, 125 C | 85.3 dB | 88.7 dB | ff_hot, -40 C |
+| unity-gain frequency | 23.6 MHz | ss_cold, -40 C | 40.3 MHz | 67.7 MHz | ff_hot, 125 C |
+| phase margin as a unity-gain follower | 52.7 deg | ff_hot, 125 C | 68.2 deg | 79.5 deg | ss_cold, -40 C |
+
+So the cell is stable as a unity-gain follower into 10 kohm and 10 pF at every corner and
+temperature, with 52.7 deg at worst; at ff_hot and 27 C it reads 58.4 deg, so only the hot,
+fast end is under 55 deg. In the channel, where A1 and A2 run at a gain of 5, A3 at 2 into
+10 pF and A4 as a follower on VMID, every loop reads 60.6 deg or more at every corner and
+temperature (the loops bench). A new use of the cell, with another load, gain or a capacitive
+feedback, must check its own loop with the loops bench's method rather than rely on these
+figures.
 
 ## Layout
 
@@ -186,12 +351,16 @@ draws of the same spread.
 |---|---|---|---|
 | opamp | 11434 um^2 | 76.5 um x 149.5 um | DRC (Magic, KLayout), LVS and extraction in `signoff run signoff/opamp.toml` |
 | ina_res | 8707 um^2 | 84.2 um x 103.1 um | the same in `signoff run signoff/ina_res.toml` |
-| bias | 4730 um^2 | 136.7 um x 34.6 um | drawn for the op-amp's own sign-off; the channel simulates its schematic |
+| bias | 5757 um^2 | 127.1 um x 45.3 um | the same in `signoff run signoff/opamp.toml`, with its EN devices; the channel simulates it extracted |
 
 The op-amp's input pair is common-centroid and interdigitated with dummies and a guard ring,
 and the folding sources and the mirror are interdigitated. The INA's array places every
-resistor of one ratio about one centre, with a dummy at each end.
+resistor of one ratio about one centre, with a dummy at each end. Rf with Cf, the VMID
+divider, the trim DAC and the pull-down cell are not drawn yet, and the channel has no top
+cell, so no GDS or LEF of the whole channel exists; signoff/pending lists it.
 
 ![Op-amp layout](opamp_layout.png)
 
 ![INA resistor array layout](ina_res_layout.png)
+
+![Bias cell layout](bias_layout.png)

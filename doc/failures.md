@@ -257,8 +257,23 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   cell together with an op-amp needs about 800 gmin iterations. An op-amp on an ideal reference
   needs 7.
 - **Fix:** none in the circuit. The trim bench sweeps every code only where a row asks for
-  codes = 128 (the steps at 1.98 V and -40, 27, 125 C, and at 1.62 V and 125 C), takes the
-  range from the two end codes elsewhere, and sweeps nothing in a mismatch sample.
+  codes = 128 (the steps at 1.98 V at each corner's own temperature, and at 1.62 V and 125 C),
+  takes the range from the two end codes elsewhere, and sweeps nothing in a mismatch sample.
+
+### The output swing's DC sweep runs past signoff's time-out
+- **Failed:** `make swing` with the mode devices in the channel ended at tt and ss_cold with
+  "ngspice had not finished after 30 minutes"; ff_hot and ff at 1.62 V, 125 C finished with the
+  figures of the run before (0.884 and 0.963 V, 0.718 and 0.785 V).
+- **Cause:** under signoff, ngspice runs with the compatibility modes "hs a" that its log
+  reports, and nearly every point of the 0.02 uA sweep redoes dynamic gmin stepping: the
+  first run at tt wrote the 601 points of one side and had stepped 1177 times, about 1 s a
+  point at tt and 3 s at ss_cold. The same deck run in
+  ngspice's own mode, outside signoff, finished whole in 12 s with 7 gmin steps. Two options
+  tried outside signoff in the compatibility mode, on a 1 uA part of the sweep: itl2 = 400 took
+  2.7 times as long, and rshunt = 1e13 was no shorter.
+- **Fix:** none yet. Run again on two cores with nothing else running, tt stepped 1109 times
+  and ss_cold 603 times in 30 minutes, and both timed out again. The datasheet keeps
+  the tt and ss_cold swing from the run before the trim and the power-down, and says so.
 
 ## Model
 
