@@ -214,8 +214,8 @@ unless the row says extracted.
 Review of the work that follows
 -------------------------------
 
-One reviewer read the specification, the plan and the work items that follow against the
-circuit as it stood, and confirmed each case with a short run. Every finding is repaired.
+The specification, the plan and the work items that follow were read against the circuit as
+it stood, and each case was confirmed with a short run. Every finding is repaired.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +275,9 @@ Review of the drawn core and the model
 --------------------------------------
 
 The landed channel was read as netlists, layout scripts, the merged extraction and the
-pending list, and run in a clean clone with held-out cases. Findings 25 to 28 are repaired in
-the benches, the bias cell and the datasheet; 26 stays open as a fault of the sign-off tool.
+pending list, and run in a clean clone with cases of the review's own. Findings 25, 27 and 28
+are repaired in the benches, the bias cell and the datasheet; 26 stays open as a fault of the
+sign-off tool, and 29 needs no change now.
 
 .. list-table::
    :header-rows: 1
@@ -334,11 +335,11 @@ the benches, the bias cell and the datasheet; 26 stays open as a fault of the si
 Review of the plan's modes
 --------------------------
 
-One reviewer read the plan's offset trim, power-down, calibration, sustaining loop and drawn
-channel against the circuit, with hand calculation, plain decks on the schematic cells and a
-Monte Carlo of the search. The plan was mended before design work. The trim and the power-down
-are built; the calibration logic is not, and its two findings stay listed in
-signoff/pending.
+The plan's offset trim, power-down, calibration, sustaining loop and drawn channel were read
+against the circuit, with calculation, plain decks on the schematic cells and a Monte Carlo of
+the search. The plan was mended before design work. The trim and the power-down are built; the
+calibration logic is not, so finding 31, which concerns it, stays open with the calibration
+entry of signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -33,7 +33,7 @@ Every figure below names its source. Most come from one whole run,
 `signoff run signoff/channel.toml` on 2026-12-24, which simulates the drawn cells extracted
 (the op-amp in all five places, with its parallel fingers merged, the INA's resistor array
 and the bias cell) and Rf with Cf, the VMID divider, the trim DAC and the pull-down cell from
-their schematics. We call these "extracted core" below. Supply rejection, the trim and the
+their schematics. These are called "extracted core" below. Supply rejection, the trim and the
 power-down are benches of that run. The datasheet's other benches (THD, the detected
 resonance, the supply current at the extreme corners) were run on the same netlists with
 `signoff sim signoff/channel.toml BENCH --corner ...` (`make thd`, `make resonance`) on the
@@ -198,8 +198,8 @@ resonator's characterisation; its spread over corners is 2 ppm.
 
 The trim cancels the channel's own offset. A string of 128 res_high_po segments runs from VSS
 to VDD with its middle node tied to VMID; a seven-level tree of lvt transmission gates,
-steered by TRIM6..TRIM0, picks a tap, and Rt (25 res_high_po units, 1.25 Mohm nominal) carries the tap's voltage
-against VMID into IIN. The correction referred to the INA input is
+steered by TRIM6..TRIM0, picks a tap, and Rt (25 res_high_po units, 1.25 Mohm nominal)
+carries the tap's voltage against VMID into IIN. The correction referred to the INA input is
 
     Vcorr = Rf (Vtap - VMID) / (Rt + Rtree + Rstring)
 
@@ -233,9 +233,8 @@ top of the supply, where the string's tap spacing, VDD/128, is widest, and the r
 at the bottom. The smallest steps were read at ff_hot and 125 C, where several levels of the
 tree switch at once: 0.093 mV from 95 to 96, 0.108 mV from 111 to 112 and 0.113 mV from 79 to
 80 at 1.98 V (the plot below). Every step stays above zero, so the transfer is monotonic at
-every corner run. A sign search ends within one step of
-zero, so the trimmed residual is at most one step, 0.14 mV, plus the spread of the step
-itself. A trim taken at 1.8 V holds within 0.6 mV over the supply range, but only just
+every corner run. A sign search ends within one step of zero, so the trimmed residual is at
+most one step, 0.14 mV, plus the spread of the step itself. A trim taken at 1.8 V holds within 0.6 mV over the supply range, but only just
 (0.585 mV), because the correction is a fixed fraction of VDD and moves by 10% of itself from
 1.8 V to 1.62 V or 1.98 V, up to 0.7 mV for a channel that needs the whole range. A chip that
 trims at its own supply removes that term.
@@ -271,9 +270,9 @@ core, the powerdown bench of the whole run):
 | ff_hot | 0.072 uA | 0.089 uA | 4.20 uA |
 
 At 125 C the figure is the leakage of the devices held off, which rises with temperature and
-is largest with ff devices; the bench reads only the total. At and below 27 C the current still falls slowly at the end of
-the EN-low part, because each op-amp's PMOS gates drift up on their own diodes' subthreshold
-current, so those figures are upper bounds.
+is largest with ff devices; the bench reads only the total. At and below 27 C the current
+still falls slowly at the end of the EN-low part, because each op-amp's PMOS gates drift up on
+their own diodes' subthreshold current, so those figures are upper bounds.
 
 Wake-up, from EN rising through VDD/2 to OUT - VMID staying within 1% of its settled amplitude,
 with a 4 uA peak, 100 kHz current into IIN from a 1 Mohm, 2 pF source:
@@ -284,11 +283,14 @@ with a 4 uA peak, 100 kHz current into IIN from a 1 Mohm, 2 pF source:
 | ss_cold | 10.9 us | 11.2 us | 11.7 us |
 | ff_hot | 8.5 us | 8.7 us | 9.0 us |
 
-These are the channel's own times, with a current source at IIN. A driven resonator adds its
-own settling: its motional current builds up with the time constant 2Q/w0, 159 us at Q = 50 and
-100 kHz, and about 3.7 time constants pass before it is within 1% of its final amplitude. With
-the drive on all the time, and the resonator still ringing when EN rises, the channel's figure
-stands; after a stop of the drive, the resonator's time sets the wake-up.
+These are the channel's own times: the bench opens the motional branch and drives IIN from a
+current source. A driven resonator adds its own settling. Its motional current builds up with
+the time constant 2Q/w0, 159 us at Q = 50 and 100 kHz, and takes 4.6 time constants, 0.73 ms,
+to come within 1% of its final amplitude, so after the drive has stopped the resonator sets
+the wake-up. With the drive kept on while EN is low, IIN sits on Rf and the pull-down switch,
+so the resonator keeps most of its current and settles back with the same time constant; the
+design review (Review of the plan's modes, finding 36) puts that at about 350 us to 1% at
+Q = 50 by calculation. No bench runs that case.
 
 Outside CI, `make crossings` runs the power-down at the eight crossings of doc/crossings.md on
 the schematic: 0.064 uA to 3.87 uA with EN low (the most at ff, 1.62 V, 125 C) and a wake-up
