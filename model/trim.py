@@ -3,11 +3,11 @@ from dataclasses import dataclass
 
 from model import spice
 from model.spice import ModelError
+from reading import INA_GAIN  # noqa: E402  the benches' own gain, on the path that model.spice sets
 
 LOW = 0b0000000
 MIDDLE = 0b1000000
 HIGH = 0b1111111
-INA_GAIN = 10.0
 RT_AGREEMENT = 1e-3    # the two estimates of Rt, relative
 
 
