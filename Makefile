@@ -6,7 +6,8 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := tt,ss_cold_rc_nominal,ff_hot_vdd_low,ff_hot_rc_high,ss_cold_rc_low,ss_hot_rc_low,tt_vdd_low,tt_vdd_high
 CROSSING_BENCHES := bias tia ina vmid vmid_div pulldown trim_dac tail_margin opamp margins ac func loops powerdown
 
-LAYOUTS := opamp ina_res bias
+LAYOUTS := opamp ina_res bias tia_fb pulldown vmid_div trim_dac
+WIRED := opamp tia_fb trim_dac pulldown ina_res
 
 .PHONY: test typical signoff validate clean crossings overload mismatch deps layout extract plots datasheet thd resonance swing trim_dac
 
@@ -24,25 +25,45 @@ deps: build/deps.stamp
 build/gds/%.gds: layout/%.py build/deps.stamp
 	$(PYTHON_EXE) layout/$*.py
 
-# the bias cell is drawn with the op-amp script's rows and taps
-build/gds/bias.gds: layout/opamp.py
+# these cells are drawn with the op-amp script's rows, taps, resistor and plates
+build/gds/bias.gds build/gds/tia_fb.gds build/gds/pulldown.gds build/gds/vmid_div.gds build/gds/trim_dac.gds: layout/opamp.py
+build/gds/trim_dac.gds: cells/trim_dac.spice cells/trim_dac.py
 
 # LVS takes a res_high_po head under rpm as contacted with or without its licon, so heads are counted here
-layout: $(LAYOUTS:%=build/gds/%.gds)
-	$(PYTHON_EXE) layout/heads.py $^
+layout: $(LAYOUTS:%=build/gds/%.gds) build/gds/channel.gds build/lef/channel.lef
+	$(PYTHON_EXE) layout/heads.py $(LAYOUTS:%=build/gds/%.gds)
+
+# THE WHOLE CHANNEL
+# The top cell places every leaf; its schematic is the channel's wiring levels without their
+# estimated wire loads, and its LEF comes from its GDS.
+build/gds/channel.gds: layout/channel.py $(LAYOUTS:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/channel.py
+
+build/lef/channel.lef: build/gds/channel.gds layout/lef.py
+	$(PYTHON_EXE) layout/lef.py
+
+build/schematic/channel.spice: layout/schematic.py cells/channel.spice cells/tia.spice cells/ina.spice cells/vmid.spice
+	$(PYTHON) layout/schematic.py
 
 # EXTRACTION
 # The channel simulates the op-amp as Magic extracts it with its parallel fingers merged,
 # because ngspice finds no operating point for the channel with 32 separate input fingers.
-build/merged/opamp.spice: build/gds/opamp.gds cells/opamp.spice layout/merge_fingers.py
-	signoff extract layout/extract.toml opamp
-	mkdir -p build/merged
-	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@
+# The whole channel is merged the same way. The wiring bench takes the leaves' own extractions
+# off the channel's.
+build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
 
-extract: build/merged/opamp.spice
+build/extracted/channel.spice: build/schematic/channel.spice $(LAYOUTS:%=cells/%.spice)
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+extract: build/merged/opamp.spice build/merged/trim_dac.spice build/merged/channel.spice $(WIRED:%=build/extracted/%.spice)
 
 plots: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png 480; done
+	$(PYTHON_EXE) layout/plot.py build/gds/channel.gds doc/channel_layout.png 960
 
 # DATASHEET
 build/plot_deps.stamp: Makefile

@@ -15,16 +15,16 @@ xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
 xvmid VDD VSS EN VMID IB4 vmid
 xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
 xpull VDD VSS EN OUT VMID TIA_OUT pulldown
-cw_tia TIA_OUT VSS 30f    $ wire
+cw_tia TIA_OUT VSS 70f    $ wire
 cw_vmid VMID VSS 80f      $ wire
-cw_ref INP VSS 20f        $ wire, REF in the channel
-cw_out OUT VSS 30f        $ wire
+cw_ref INP VSS 65f        $ wire, REF in the channel
+cw_out OUT VSS 85f        $ wire
 cw_ib0 IB0 VSS 20f        $ wire, bias lines
 cw_ib1 IB1 VSS 20f        $ wire
 cw_ib2 IB2 VSS 20f        $ wire
 cw_ib3 IB3 VSS 20f        $ wire
 cw_ib4 IB4 VSS 20f        $ wire
-cw_trim IIN VSS 30f       $ wire
+cw_trim IIN VSS 15f       $ wire
 cw_en EN VSS 60f          $ wire
 .ends ina_bench
 

@@ -44,16 +44,16 @@ xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
 xpull VDD VSS EN OUT VMID TIA_OUT pulldown
 
 * channel wires
-cw_tia TIA_OUT VSS 30f
+cw_tia TIA_OUT VSS 70f
 cw_vmid VMID VSS 80f
-cw_ref REF VSS 20f
-cw_out OUT VSS 30f
+cw_ref REF VSS 65f
+cw_out OUT VSS 85f
 cw_ib0 IB0 VSS 20f
 cw_ib1 IB1 VSS 20f
 cw_ib2 IB2 VSS 20f
 cw_ib3 IB3 VSS 20f
 cw_ib4 IB4 VSS 20f
-cw_trim IIN VSS 30f
+cw_trim IIN VSS 15f
 cw_en EN VSS 60f
 .ends channel_loops
 

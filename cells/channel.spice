@@ -7,15 +7,17 @@ xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
 xpull VDD VSS EN OUT VMID TIA_OUT pulldown
 
 * WIRE LOADS
-cw_tia TIA_OUT VSS 30f    $ wire, A0 to A1
+* TIA_OUT, REF, OUT and IIN (with tia.spice's cw_in) carry the top cell's own wiring as its
+* extraction gives it (layout/wiring.py), the others estimates.
+cw_tia TIA_OUT VSS 70f    $ wire, A0, Rf and the pull-down to A1
 cw_vmid VMID VSS 80f      $ wire, VMID runs to A0, A3's array and the pin
-cw_ref REF VSS 20f        $ wire
-cw_out OUT VSS 30f        $ wire
+cw_ref REF VSS 65f        $ wire, the pin to A2, beside TIA_OUT
+cw_out OUT VSS 85f        $ wire
 cw_ib0 IB0 VSS 20f        $ wire, bias lines
 cw_ib1 IB1 VSS 20f        $ wire
 cw_ib2 IB2 VSS 20f        $ wire
 cw_ib3 IB3 VSS 20f        $ wire
 cw_ib4 IB4 VSS 20f        $ wire
-cw_trim IIN VSS 30f       $ wire, DAC output to the summing node
+cw_trim IIN VSS 15f       $ wire, DAC output to the summing node
 cw_en EN VSS 60f          $ wire, EN to the four cells it switches
 .ends channel

@@ -10,8 +10,4 @@ XRf2 rf_mid OUT VSS sky130_fd_pr__res_high_po w=1.41 l=20.505 $ 5 kohm, folded b
 XCf1 IN OUT sky130_fd_pr__cap_mim_m3_1 w=25.83 l=25.83 $ 1.35 pF, half of 2.7 pF for loop PM
 XCf2 IN OUT sky130_fd_pr__cap_mim_m3_1 w=25.83 l=25.83 $ 1.35 pF, half of 2.7 pF for loop PM
 
-* WIRE LOADS
-Cw_in IN VSS 5f $ wire
-Cw_out OUT VSS 5f $ wire
-
 .ends tia_fb

@@ -14,6 +14,12 @@ INV_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 INV_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 EN_N = "sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
 EN_P = "sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9"
+STRING_TOP_GATE = "EN_b"        # gate of the string's PMOS end
+
+
+def drive(level):
+    """The TRIM pin that switches a level of the tree; level 0 is next to the string."""
+    return f"T{level}"
 
 
 def node(level, index):
@@ -42,7 +48,7 @@ def string():
              "* nothing and the string's own supply ripple stays out of IIN at that code. The EN switches",
              "* are 0.35 um long, because at 0.15 um the PMOS leaked 1.8 uA with EN low at ff_hot and 125 C.",
              f"XMen_n s0 EN VSS VSS {EN_N} $ 0.2 kohm at ss_cold, a tenth of a segment",
-             f"XMen_p s{TAPS} EN_b VDD VDD {EN_P} $ about the NMOS end's resistance"]
+             f"XMen_p s{TAPS} {STRING_TOP_GATE} VDD VDD {EN_P} $ about the NMOS end's resistance"]
     for segment in range(TAPS):
         top = "MID" if segment + 1 == TAPS // 2 else f"s{segment + 1}"
         bottom = "MID" if segment == TAPS // 2 else f"s{segment}"
@@ -59,15 +65,14 @@ def tree():
              "* tt and 125 C, enough to make the transfer fall between codes 1011111 and 1100000. At 1 um it",
              "* leaks 45 nA at ff and 125 C, and a standard-Vt PMOS would leave a gap near 1 V at ss, -40 C."]
     for level in range(BITS):
-        bit = level
         for index in range(TAPS >> (level + 1)):
             out = node(level + 1, index)
             for side in (0, 1):
                 source = node(level, 2 * index + side)
                 if source == f"s{TAPS // 2}":
                     source = "MID"
-                on_n = f"T{bit}" if side else f"T{bit}_b"
-                on_p = f"T{bit}_b" if side else f"T{bit}"
+                on_n = drive(level) if side else drive(level) + "_b"
+                on_p = drive(level) + "_b" if side else drive(level)
                 name = f"{level}_{2 * index + side}"
                 lines.append(f"XMn{name} {out} {on_n} {source} VSS {GATE_N}")
                 lines.append(f"XMp{name} {out} {on_p} {source} VDD {GATE_P}")
@@ -85,11 +90,21 @@ def output_resistor():
     return lines
 
 
+def dummies():
+    return ["", "* ROW ENDS",
+            "* A dummy unit at each end of the string's row and of Rt's, every terminal on VSS, so that the",
+            "* end units see the same neighbours as the rest.",
+            f"XRs_dummy_left VSS VSS VSS {SEGMENT}",
+            f"XRs_dummy_right VSS VSS VSS {SEGMENT}",
+            f"XRt_dummy_left VSS VSS VSS {RT_UNIT}",
+            f"XRt_dummy_right VSS VSS VSS {RT_UNIT}"]
+
+
 def netlist():
     pins = " ".join(f"T{bit}" for bit in range(BITS - 1, -1, -1))
     lines = ["* Typed out by cells/trim_dac.py. Edit the script and run it again, not this file.",
              f".subckt trim_dac VDD VSS EN {pins} MID OUT", ""]
-    lines += inverters() + string() + tree() + output_resistor()
+    lines += inverters() + string() + tree() + output_resistor() + dummies()
     lines += ["", ".ends trim_dac", ""]
     return "\n".join(lines)
 

@@ -42,7 +42,4 @@ XCmid_14 MID VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 1.8 pF, kit limit 
 XCmid_15 MID VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 1.8 pF, kit limit 30 um a side
 XCmid_16 MID VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ 1.8 pF, kit limit 30 um a side
 
-* WIRE LOADS
-Cw_mid MID VSS 10f $ wire
-
 .ends vmid_div

@@ -10,8 +10,8 @@ GDS = os.path.join(ROOT, "build", "gds", "ina_res.gds")
 LAYERS = {
     "tap": (65, 44), "poly": (66, 20), "poly_res": (66, 13), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "rpm": (86, 20), "psdm": (94, 20), "npc": (95, 20),
-    "met1_label": (68, 5), "met2_label": (69, 5),
+    "via2": (69, 44), "met3": (70, 20), "rpm": (86, 20), "psdm": (94, 20), "npc": (95, 20),
+    "met3_label": (70, 5),
 }
 
 # UNIT
@@ -51,6 +51,13 @@ TRACK_PITCH = 2.0
 TRACKS = {"top": [["N", "G2", "O2"], ["r1a_mid", "r3b_mid"]],
           "bottom": [["r3a_mid", "r1b_mid", "P"], ["O1", "G1"]]}
 STUB_LENGTH = TRACK_FIRST + TRACK_PITCH + TRACK_WIDTH / 2 + 0.3
+
+# PIN STUBS
+# Every port rises on met3 to the array's top edge, where the channel's straps meet it. The
+# stubs of the nets tracked below the array cross it over the units; x is each stub's centre.
+PIN_X = {"N": 12.18, "OUT": 21.495, "O1": 25.0, "G2": 37.0, "G1": 42.5, "O2": 48.5, "P": 61.0,
+         "VR": 71.175, "VSS": 3.0}
+PIN_WIDTH = 0.6
 
 # GUARD RING
 RING_WIDTH = 0.41
@@ -139,7 +146,7 @@ def main(path=GDS):
     add(cell, layer["npc"], -0.095, bottom_head - 0.095, last + 0.095, top_head + 0.095)
 
     # STUBS AND TRACKS
-    labels = []
+    tracked, heads = {}, {}
     for side, edge, sign in (("top", top_head, +1), ("bottom", bottom_head, -1)):
         end = edge + sign * STUB_LENGTH
         centres = {}
@@ -160,12 +167,12 @@ def main(path=GDS):
                 low, high = spans.get(net, (stub[0], stub[1]))
                 spans[net] = (min(low, stub[0]), max(high, stub[1]))
             elif net in PORTS and net != "VSS":  # OUT and VR, each on one head
-                labels.append(("met1_label", net, middle, (edge + end) / 2))
+                heads[net] = (edge + end) / 2
         for net, (low, high) in spans.items():
             y = centres[net]
             add(cell, layer["met2"], low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
             if net in PORTS:
-                labels.append(("met2_label", net, (low + high) / 2, y))
+                tracked[net] = (low, high, y)
 
     # GUARD RING AND DUMMIES
     ring_bottom = bottom_head - STUB_LENGTH - RING_CLEARANCE_Y
@@ -179,11 +186,24 @@ def main(path=GDS):
             add(cell, layer["met1"], middle - STUB_WIDTH / 2, top_head + STUB_LENGTH,
                 middle + STUB_WIDTH / 2, ring_top)
     add(cell, layer["psdm"], outer.left - 0.125, outer.bottom - 0.125, outer.right + 0.125, outer.top + 0.125)
-    labels.append(("met1_label", "VSS", outer.left + RING_WIDTH / 2, (outer.bottom + outer.top) / 2))
 
-    # LABELS
-    for name, text, x, y in labels:
-        cell.shapes(layer[name]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    # PIN STUBS AND LABELS
+    # VSS drops onto the left dummy's met1 strap just inside the ring.
+    heads["VSS"] = outer.top - RING_WIDTH - 0.55
+    for net, x in PIN_X.items():
+        if net in tracked:
+            low, high, y = tracked[net]
+            assert low + 0.3 < x < high - 0.3, f"{net}'s stub misses its track"
+        else:
+            y = heads[net]
+            for cut in (-0.2, 0.2):
+                add(cell, layer["via"], x + cut - 0.075, y - 0.075, x + cut + 0.075, y + 0.075)
+            add(cell, layer["met2"], x - 0.4, y - 0.45, x + 0.4, y + 0.45)
+        for cut in (-0.2, 0.2):
+            add(cell, layer["via2"], x - 0.1, y + cut - 0.1, x + 0.1, y + cut + 0.1)
+        add(cell, layer["met3"], x - PIN_WIDTH / 2, y - 0.4, x + PIN_WIDTH / 2, outer.top)
+        cell.shapes(layer["met3_label"]).insert(db.DText(net, db.DTrans(db.DVector(x, outer.top - 0.3))))
+    assert set(PIN_X) == set(PORTS)
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)

@@ -1,9 +1,22 @@
 import collections
+import re
 import sys
 
 # Magic writes one device a finger. ngspice finds the channel's operating point with the
 # input pair as one device of 32 fingers but not as 32 devices, so parallel fingers are put
 # back together here: same gate, bulk, model and length, drain and source in either order.
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf]?)$")
+
+
+def number(text):
+    """A SPICE number, with its scale suffix (Magic writes a large perimeter as 1.461k)."""
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SCALE[match[2]]
 
 
 def merge(lines):
@@ -23,11 +36,11 @@ def merge(lines):
         device = devices[key]
         flipped = drain != device["drain"]
         device["nf"] += 1
-        device["w"] += float(params["w"])
-        device["ad"] += float(params["as" if flipped else "ad"])
-        device["as"] += float(params["ad" if flipped else "as"])
-        device["pd"] += float(params["ps" if flipped else "pd"])
-        device["ps"] += float(params["pd" if flipped else "ps"])
+        device["w"] += number(params["w"])
+        device["ad"] += number(params["as" if flipped else "ad"])
+        device["as"] += number(params["ad" if flipped else "as"])
+        device["pd"] += number(params["ps" if flipped else "pd"])
+        device["ps"] += number(params["pd" if flipped else "ps"])
     merged = []
     for (_, gate, bulk, model, length), device in devices.items():
         merged.append(f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "

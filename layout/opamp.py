@@ -311,21 +311,30 @@ class Stack:
 
 
 # RESISTOR AND PLATES
-def resistor(sheet, x, y, width, length, head=2.3):
-    """res_high_po along x from x, body between the heads; returns the heads' centres."""
-    end = x + 2 * head + length
-    sheet.rect("poly", x, y, end, y + width)
-    sheet.rect("poly_res", x + head, y, x + head + length, y + width)
+def resistor(sheet, x, y, width, length, head=2.3, vertical=False):
+    """res_high_po along x from x (along y from y when vertical), body between the heads;
+    returns the heads' centres."""
+    along, across = (y, x) if vertical else (x, y)
+
+    def rect(layer, a1, c1, a2, c2):
+        if vertical:
+            sheet.rect(layer, c1, a1, c2, a2)
+        else:
+            sheet.rect(layer, a1, c1, a2, c2)
+
+    end = along + 2 * head + length
+    rect("poly", along, across, end, across + width)
+    rect("poly_res", along + head, across, along + head + length, across + width)
     for layer, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.2)):
-        sheet.rect(layer, x - margin, y - margin, end + margin, y + width + margin)
+        rect(layer, along - margin, across - margin, end + margin, across + width + margin)
     centres = []
-    middle = y + width / 2
-    for start in (x + 0.15, end - 0.15 - 2.0):
-        sheet.rect("licon", start, middle - 0.095, start + 2.0, middle + 0.095)
-        sheet.rect("li", start - 0.08, middle - 0.17, start + 2.08, middle + 0.17)
-        sheet.cuts("mcon", middle, start, start + 2.0, 0.17, 0.19, horizontal=True)
-        sheet.rect("met1", start - 0.1, middle - 0.2, start + 2.1, middle + 0.2)
-        centres.append((start + 1.0, middle))
+    middle = across + width / 2
+    for start in (along + 0.15, end - 0.15 - 2.0):
+        rect("licon", start, middle - 0.095, start + 2.0, middle + 0.095)
+        rect("li", start - 0.08, middle - 0.17, start + 2.08, middle + 0.17)
+        sheet.cuts("mcon", middle, start, start + 2.0, 0.17, 0.19, horizontal=not vertical)
+        rect("met1", start - 0.1, middle - 0.2, start + 2.1, middle + 0.2)
+        centres.append((middle, start + 1.0) if vertical else (start + 1.0, middle))
     return centres
 
 

@@ -66,3 +66,19 @@ def test_missing_or_garbled_netlist_fails(tmp_path, text):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge_fingers.py"), str(source),
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_scaled_numbers_are_read_with_their_suffix():
+    assert merge_fingers.number("1.461k") == pytest.approx(1461)
+    assert merge_fingers.number("2meg") == pytest.approx(2e6)
+    assert merge_fingers.number("3m") == pytest.approx(3e-3)
+    assert merge_fingers.number("199.23") == pytest.approx(199.23)
+    with pytest.raises(ValueError):
+        merge_fingers.number("1.4kk")
+
+
+def test_a_large_perimeter_is_merged_at_its_scale():
+    lines = ["X0 D G S VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=1.5k w=10 l=0.5",
+             "X1 D G S VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=500 w=10 l=0.5"]
+    merged, _ = merge_fingers.merge(lines)
+    assert params(merged[0])["ps"] == "2000"

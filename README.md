@@ -29,17 +29,25 @@ through a tree of lvt transmission gates and Rt, so the correction at the INA in
 Rf (Vtap - VMID)/Rt. EN low powers the channel down: the beta multiplier, the VMID divider and
 the trim string are switched off, and a pull-down cell holds OUT, VMID and TIA_OUT at VSS.
 
+The whole channel is drawn: a top cell (layout/channel.py) places every leaf and joins their
+pins with straps listed net by net, and `make layout` writes its GDS and LEF (build/gds,
+build/lef), which are built from source and never committed.
+
 ## Pins
 
-| pin | direction | range | note |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 V to 1.98 V | single supply, VSS = 0 |
-| IIN | input | virtual ground at VMID | linear to 4 uA peak, source up to 3 pF |
-| REF | input | VMID within 2 mV DC, 5 mV peak AC | gate of A2, biased from the VMID pin |
-| OUT | output | VMID +- 0.56 V at 1.62 V | 10 pF load, read against VMID |
-| VMID | output | VDD/2 +- 2% | 2 uA AC load at most |
-| EN | input, CMOS | VSS or VDD | high: on; low: every current off, OUT, VMID and TIA_OUT at VSS |
-| TRIM6 .. TRIM0 | input, CMOS | VSS or VDD | offset-binary trim code, 1000000 is no correction |
+| pin | direction | range | note | metal, edge |
+|---|---|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V | single supply, VSS = 0 | met5 rings round the cell, VSS outside |
+| IIN | input | virtual ground at VMID | linear to 4 uA peak, source up to 3 pF | met4, left edge |
+| REF | input | VMID within 2 mV DC, 5 mV peak AC | gate of A2, biased from the VMID pin | met4, left edge |
+| OUT | output | VMID +- 0.56 V at 1.62 V | 10 pF load, read against VMID | met4, left edge |
+| VMID | output | VDD/2 +- 2% | 2 uA AC load at most | met4, left edge |
+| EN | input, CMOS | VSS or VDD | high: on; low: every current off, OUT, VMID and TIA_OUT at VSS | met4, left edge |
+| TRIM6 .. TRIM0 | input, CMOS | VSS or VDD | offset-binary trim code, 1000000 is no correction | met4, left edge |
+
+The signal pins are the first 6 um of their routing tracks at the left edge, 0.5 um wide,
+from the top: REF, VMID, OUT, IIN (between two VSS shields), EN, TRIM6 .. TRIM0. The LEF gives
+each pin there and obstructs everything else below met5.
 
 EN and TRIM are gates with no DC current; below 0.3 VDD reads low and above 0.7 VDD high.
 Every bench ties EN high and the code to 1000000 through a 1 kohm driver
@@ -47,59 +55,77 @@ Every bench ties EN high and the code to 1000000 through a 1 kohm driver
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` on 2026-12-24, at the corners tt (1.8 V,
+Figures from `signoff run signoff/channel.toml` on 2026-12-25, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
-cap low). Rows with temperatures run every corner at -40, 27 and 125 C. The drawn cells, the
-op-amp (all five instances), the INA's resistor array and the bias cell, are simulated as
-extracted. The op-amp's extraction comes with its parallel fingers merged, as
-doc/failures.md explains. Rf with Cf, the VMID divider, the trim DAC and the pull-down cell
-are simulated from their schematics. The offset and drift rows therefore run on the extracted
-cells too, which is stricter than the schematic that the specification names for them.
+cap low). Rows with temperatures run every corner at -40, 27 and 125 C. Every leaf is drawn and
+simulated as extracted: the op-amp (all five instances), the INA's resistor array, the bias
+cell, Rf with Cf, the VMID divider, the trim DAC and the pull-down cell. The op-amp's and the
+DAC's extractions come with their parallel fingers merged (Design failures, No operating point with the drawn op-amp). The
+wiring between the leaves is the channel's schematic with the wire loads that the top cell's
+extraction gives. The offset and drift rows therefore run on the extracted cells too, which
+is stricter than the schematic that the specification names for them.
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
 | transimpedance | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| bandwidth | >= 1 MHz | 2.57 | 1.79 | ss_cold -40 C | met |
+| bandwidth | >= 1 MHz | 2.53 | 1.78 | ss_cold -40 C | met |
 | function_typical | 75 to 125 kohm | 99.9 | 99.9 | tt | met |
 | function_corners | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
 | offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 5.15 | 5.15 | tt | met |
-| cmrr, 20 samples a corner | >= 60 dB | 67.7 | 66.0 | ss_cold | met |
+| cmrr, 20 samples a corner | >= 60 dB | 67.7 | 65.9 | ss_cold | met |
 | noise at 125 C | <= 4 pA/rtHz | 2.96 | 3.01 | ff_hot | met |
 | supply_current | <= 1.4 mA | 1.10 | 1.10 | tt | met |
-| pm_tia | >= 55 deg | 109.3 | 102.1 | ss_cold -40 C | met |
+| pm_tia | >= 55 deg | 110.0 | 102.9 | ss_cold -40 C | met |
 | pm_ina_a1 | >= 55 deg | 69.3 | 60.6 | ff_hot 125 C | met |
 | pm_ina_a2 | >= 55 deg | 69.3 | 60.6 | ff_hot 125 C | met |
-| pm_ina_a3 | >= 55 deg | 88.3 | 82.4 | ff_hot 125 C | met |
-| pm_vmid | >= 55 deg | 69.0 | 64.2 | ff_hot -40 C | met |
+| pm_ina_a3 | >= 55 deg | 88.2 | 82.3 | ff_hot 125 C | met |
+| pm_vmid | >= 55 deg | 68.9 | 64.0 | ff_hot -40 C | met |
 | startup, supply ramps and an EN edge | >= 3 uA | 9.99 | 6.25 | ss_cold -40 C | met |
 | startup_supply (project row) | <= 1.35 V | 0.90 | 1.24 | ss_cold -40 C | met |
 | model_agreement | within 5% | -0.04 | -0.05 | ss_cold | met |
 | drift (stretch), 30 samples | within 20 uV/C | 1.58 | 1.58 | tt | met |
 | thd (stretch, model) | <= -50 dB | -65.7 | -54.0 | ss_cold | met |
-| resonance_error (stretch, model) | reported | -3.06 ppm | -4.31 ppm | ss_cold | reported |
+| resonance_error (stretch, model) | reported | -3.10 ppm | -4.35 ppm | ss_cold | reported |
 
 The project's own rows for the trim and the power-down, from the same run:
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
 | trim_range_low, 1.62 V | <= -6 mV | -6.46 | -6.40 | ff_hot 125 C | met |
-| trim_range_high, 1.62 V | >= 6 mV | 6.32 | 6.25 | ff_hot 125 C | met |
+| trim_range_high, 1.62 V | >= 6 mV | 6.33 | 6.25 | ff_hot 125 C | met |
 | trim_step, 1.98 V, every code | <= 0.14 mV | 0.136 | 0.137 | ss_cold -40 C | met |
-| trim_monotonic, 1.98 V, every code | > 0 mV | 0.118 | 0.093 | ff_hot 125 C | met |
-| trim_monotonic_low_supply, 1.62 V, 125 C | > 0 mV | 0.091 (125 C) | 0.070 | ff_hot | met |
-| trim_residual, 30 samples | within 0.2 mV | 0.139 | 0.139 | tt | met |
+| trim_monotonic, 1.98 V, every code | > 0 mV | 0.118 | 0.099 | ff_hot 125 C | met |
+| trim_monotonic_low_supply, 1.62 V, 125 C | > 0 mV | 0.093 (125 C) | 0.076 | ff_hot | met |
+| trim_residual, 30 samples | within 0.2 mV | 0.146 | 0.146 | tt | met |
 | trim_residual_cold, -40 C | within 0.6 mV | 0.258 | 0.258 | tt | met |
-| trim_residual_hot, 125 C | within 0.6 mV | 0.155 | 0.155 | tt | met |
-| trim_residual_vdd_low, 1.62 V | within 0.6 mV | 0.585 | 0.585 | tt | met |
-| trim_residual_vdd_high, 1.98 V | within 0.6 mV | 0.577 | 0.577 | tt | met |
+| trim_residual_hot, 125 C | within 0.6 mV | 0.172 | 0.172 | tt | met |
+| trim_residual_vdd_low, 1.62 V | within 0.6 mV | 0.594 | 0.594 | tt | met |
+| trim_residual_vdd_high, 1.98 V | within 0.6 mV | 0.581 | 0.581 | tt | met |
 | trim_drift, 30 samples | within 5 uV/C | 1.52 | 1.52 | tt | met |
 | noise_trim, 125 C, codes 0, 64, 127 | <= 3.23 pA/rtHz | 2.96 | 3.01 | ff_hot, 1111111 | met |
-| psrr_trim_tt, 100 kHz, 1000000 | <= -31.2 dB | -31.6 | -31.6 | tt | met |
-| psrr_trim_ss_cold | <= -32.8 dB | | -33.2 | ss_cold | met |
-| psrr_trim_ff_hot | <= -29.9 dB | | -30.5 | ff_hot | met |
+| psrr_trim_tt, 100 kHz, 1000000 | <= -31.2 dB | -31.9 | -31.9 | tt | met |
+| psrr_trim_ss_cold | <= -32.8 dB | | -33.4 | ss_cold | met |
+| psrr_trim_ff_hot | <= -29.9 dB | | -30.8 | ff_hot | met |
 | powerdown_supply_typical, EN low | <= 1 uA | 0.077 | 0.077 | tt | met |
 | powerdown_supply, EN low | <= 20 uA | 0.077 | 4.20 | ff_hot 125 C | met |
-| wake_up | <= 50 us | 10.1 | 11.7 | ss_cold 125 C | met |
+| wake_up | <= 50 us | 10.4 | 12.0 | ss_cold 125 C | met |
+
+The whole channel extracted as one cell, top cell and every leaf with its wiring, from
+`signoff run signoff/channel_drawn.toml` on 2026-12-25:
+
+| row | limit | tt, 27 C | worst | worst at | status |
+|---|---|---|---|---|---|
+| transimpedance | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
+| bandwidth | >= 1 MHz | 2.54 | 1.81 | ss_cold -40 C | met |
+| iin_wiring, the top cell's own | <= 50 fF | 33.2 | 33.2 | one figure | met |
+| ina_inputs_wiring, TIA_OUT less REF | <= 10 fF | 6.0 (70.5 and 64.5) | 6.0 | one figure | met |
+| out_wiring (stretch) | reported | 82.7 fF | | | reported |
+| area (goal) | <= 0.16 mm^2 | 0.187 | | | missed, listed |
+
+The wiring rows come from Magic's capacitance on each net of the whole channel less what the
+leaves' own extractions put on the same pins (layout/wiring.py), so they are the top cell's
+straps and what those straps couple to. The channel's estimated wire loads in cells/ carry
+these figures.
 
 The trim residuals are |mean| + 3 sigma over 30 mismatch samples, each trimmed at tt, 27 C and
 1.8 V by seven successive approximations on the sign of V(OUT) - V(VMID) from operating points
@@ -117,14 +143,13 @@ pm_vmid is the smaller of A4 with and without 10 pF on the VMID pin. The project
 every loop to 60 deg as a goal of its own. startup_supply is the project's own row: the
 supply at which the reference reaches half its current on a 1 ms ramp. Everything still open
 is listed in signoff/pending, which CI prints, with the parts of the plan that are not built
-yet (the calibration logic, the sustaining loop and the whole channel drawn). Every row is
-met. Two block budgets of the plan
-are missed and stay listed there with their recorded attempts (doc/failures.md): the
+yet (the calibration logic and the sustaining loop). Every row is met. Three budgets of the
+plan are missed and stay listed there with their recorded attempts (Design failures): the
 op-amp's input noise, 13.1 and 14.8 nV/rtHz at tt and ss_cold, 125 C, against 12, and the
 mirror's gm/Id of 12.1 against the 8 that the offset budget asks of the loads, while the
-channel's noise and offset budgets that they serve are met. The datasheet (doc/datasheet.md) gives every
-figure at every corner, with the supply rejection, the swing and the model beside the
-transistors.
+channel's noise and offset budgets that they serve are met, and the whole channel's area,
+0.187 mm^2 against 0.16 mm^2. The datasheet (doc/datasheet.md) gives every figure at every
+corner, with the supply rejection, the swing and the model beside the transistors.
 
 ## Model
 
@@ -147,25 +172,31 @@ string's source resistance from a block run of trim_dac at the corner, and print
 step beside the transistor channel's range at the same corner (-7.19 and +7.04 mV against
 -7.18 and +7.03 mV at tt, 1.8 V).
 
-The drawn cells are each signed off alone, on their extracted netlists at the same three
-corners and temperatures (`signoff run signoff/opamp.toml` and `signoff/ina_res.toml`).
+Each drawn leaf is signed off alone, on its extracted netlist at the same three corners and
+temperatures, by a configuration of its own in signoff/, and the whole channel by
+signoff/channel_drawn.toml.
 
 | cell | area | configuration and row | worst |
 |---|---|---|---|
 | opamp | 11434 um^2 (76.5 um x 149.5 um) | opamp.toml, open-loop gain at DC >= 80 dB into 10 kohm and 10 pF | 81.3 dB, ss_cold 125 C |
-| ina_res | 8707 um^2 (84.2 um x 103.1 um) | ina_res.toml, R3/R2 and 1 + 2 R1/Rg within 0.5% | 2.000 and 5.000 |
+| ina_res | 8707 um^2 (84.3 um x 103.3 um) | ina_res.toml, R3/R2 and 1 + 2 R1/Rg within 0.5% | 2.000 and 5.000 |
 | bias | 5757 um^2 (127.1 um x 45.3 um) | opamp.toml, drawn with its EN devices so that the op-amp's bench runs on drawn cells only | |
+| tia_fb | 1737 um^2 (28.1 um x 61.9 um) | tia_fb.toml, Rf at 100 kHz with Cf, 8.2 to 12.0 kohm | 11.95 kohm, ss_cold 125 C; 8.37 kohm, ff_hot -40 C |
+| vmid_div | 16300 um^2 (130.4 um x 125.0 um) | vmid_div.toml, MID - VDD/2 within 0.5 mV | +0.231 mV, ss_cold 125 C |
+| trim_dac | 29451 um^2 (222.9 um x 132.1 um) | trim_dac.toml, Rf I(OUT) at 0000000 and 1111111 at 1.62 V, 6.0 to 7.3 mV each way | 6.27 mV, ff_hot 125 C |
+| pulldown | 260 um^2 (16.1 um x 16.1 um) | pulldown.toml, each switch's leakage with EN high at most 1 nA | 0.044 nA, ff_hot 125 C |
+| channel | 186551 um^2 (553.4 um x 337.1 um) | channel_drawn.toml, see the table above | |
 
-The channel simulates the drawn bias extracted. Every bench reads the reference from the bias
-cell's labelled net at the top of its resistor, through a replica of that resistor at the run's
-corner (benches/reference.spice), because an extraction renumbers the cell's devices. Layout plots are in
-doc/ (opamp_layout.png, ina_res_layout.png, bias_layout.png). Crossings, overload, the tail's
-margin at the lowest input and mismatch at the extremes are run outside CI and recorded in
-doc/crossings.md.
+The channel's benches simulate every leaf extracted. Every bench reads the reference from the
+bias cell's labelled net at the top of its resistor, through a replica of that resistor at the
+run's corner (benches/reference.spice), because an extraction renumbers the cell's devices; on
+the whole channel's extraction signoff names that net xbias_source. Layout plots are in doc/
+(channel_layout.png and one for each leaf). Crossings, overload, the tail's margin at the
+lowest input and mismatch at the extremes are run outside CI and recorded in doc/crossings.md.
 
 ## Running it
 
-`make typical` builds the layouts and the extracted op-amp, then runs the channel's main
+`make typical` builds every layout, the channel's LEF and the extractions, then runs the channel's main
 benches at the typical corner and prints their figures. `make test` runs the tests of the
 project's own code. Both install what they import (numpy and pytest for Python 3, klayout
 for $PYTHON_EXE) on their first run. `make signoff` runs every configuration in signoff/, as
@@ -197,10 +228,12 @@ layouts are klayout.db scripts in layout/, one for each drawn cell, writing buil
 - Python 3 with numpy and pytest (matplotlib for the plots), and $PYTHON_EXE (default
   /opt/eda/bin/python3) with the klayout module for the layout scripts.
 
-CI (`bash .ci/run`) installs what it uses, runs `make test`, builds the layouts and the
-extracted op-amp from source, prints signoff/pending and then runs `signoff run` on each
-configuration in signoff/, so that the verdict comes last.
+CI (`bash .ci/run`) installs what it uses, runs `make test`, builds every layout, the
+channel's LEF and the extractions from source, prints signoff/pending and then runs
+`signoff run` on each configuration in signoff/, so that the verdict comes last.
 
-CI took 17 min 58 s of wall time on 8 cores in a clean clone beside the locked limits on
-2026-12-24, against the 30 minutes that CI aims at, and every configuration ended in
-SIGNOFF PASS with its lock item passed.
+With every leaf extracted, `signoff run signoff/channel.toml` took 40 min of wall time on
+8 cores on 2026-12-25 (spec 25 min, faults 15 min, with other runs beside it), against the
+30 minutes that CI aims at. The extracted trim DAC's 3,700 coupling capacitors slow every
+bench of the channel: the func bench at tt took 22 min on one core against 17 min with them
+lumped to VSS.

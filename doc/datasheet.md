@@ -30,10 +30,12 @@ the motional current is left.
 ## Sources of the figures
 
 Every figure below names its source. Most come from one whole run,
-`signoff run signoff/channel.toml` on 2026-12-24, which simulates the drawn cells extracted
-(the op-amp in all five places, with its parallel fingers merged, the INA's resistor array
-and the bias cell) and Rf with Cf, the VMID divider, the trim DAC and the pull-down cell from
-their schematics. These are called "extracted core" below. Supply rejection, the trim and the
+`signoff run signoff/channel.toml` on 2026-12-24, which simulates every leaf extracted (the
+op-amp in all five places and the trim DAC with their parallel fingers merged, the INA's
+resistor array, the bias cell, Rf with Cf, the VMID divider and the pull-down cell) and the
+wiring between them from the channel's schematic with the top cell's extracted wire loads.
+These are called "extracted core" below. The whole channel extracted as one cell is signed off
+by `signoff run signoff/channel_drawn.toml` (see Layout). Supply rejection, the trim and the
 power-down are benches of that run. The datasheet's other benches (THD, the detected
 resonance, the supply current at the extreme corners) were run on the same netlists with
 `signoff sim signoff/channel.toml BENCH --corner ...` (`make thd`, `make resonance`) on the
@@ -83,29 +85,29 @@ Min and max are over the three corners at the temperatures given. Typ is tt at 2
 |---|---|---|---|---|---|---|
 | transimpedance at 100 kHz | -40, 27, 125 C | 83.6 | 99.9 | 119.3 | kohm | extracted core, ac |
 | transimpedance, resonator driven at f0, 4 uA peak | -40, 27, 125 C | 83.6 | 99.9 | 119.3 | kohm | extracted core, func |
-| phase of Zt at 100 kHz | -40, 27, 125 C | -4.91 | -3.39 | -2.27 | deg | extracted core, ac |
-| -3 dB bandwidth into 10 pF | -40, 27, 125 C | 1.79 | 2.57 | 3.77 | MHz | extracted core, ac |
+| phase of Zt at 100 kHz | -40, 27, 125 C | -4.96 | -3.43 | -2.31 | deg | extracted core, ac |
+| -3 dB bandwidth into 10 pF | -40, 27, 125 C | 1.78 | 2.53 | 3.70 | MHz | extracted core, ac |
 | input-referred current noise at 100 kHz | 125 C, any trim code | 2.93 | 2.96 | 3.01 | pA/rtHz | extracted core, noise |
 | offset at the INA input, \|mean\| + 3 sigma | 30 samples a corner, no trim | | 5.15 | 5.15 (tt) | mV | tt extracted core, ss_cold and ff_hot schematic |
 | offset at the INA input, mean - 3 sigma and mean + 3 sigma | 30 samples a corner, no trim | -5.15 (tt) | -5.15 and 4.87 | 4.87 (tt) | mV | as above |
 | offset drift at the TIA output, \|mean\| + 3 sigma | 30 samples a corner, -40 to 125 C | | 1.58 | 2.51 (ff_hot) | uV/C | as above |
-| INA CMRR at DC, every sample | 20 samples a corner | 66.0 | 67.7 (least at tt) | | dB | extracted core, cmrr |
+| INA CMRR at DC, every sample | 20 samples a corner | 65.9 | 67.7 (least at tt) | | dB | extracted core, cmrr |
 | supply current, idle | | 0.653 (ss_cold) | 1.102 | 2.061 (ff_hot) | mA | extracted core, supply |
 | THD, 4 uA peak at 100 kHz | tt | | -69.4 | | dB | extracted core, FFT of a 1.6 ms transient (`make thd`) |
 | THD, 4 uA peak at 100 kHz | each corner | -77.9 (ff_hot) | -65.7 | -54.0 (ss_cold) | dB | model |
-| phase margin, TIA loop | -40, 27, 125 C | 102.1 | 109.3 | | deg | extracted core, loops |
+| phase margin, TIA loop | -40, 27, 125 C | 102.9 | 110.0 | | deg | extracted core, loops |
 | phase margin, A1 and A2 | -40, 27, 125 C | 60.6 | 69.3 | | deg | extracted core, loops |
-| phase margin, A3 into 10 pF | -40, 27, 125 C | 82.4 | 88.3 | | deg | extracted core, loops |
-| phase margin, VMID buffer | -40, 27, 125 C | 64.2 | 69.0 | | deg | extracted core, loops |
+| phase margin, A3 into 10 pF | -40, 27, 125 C | 82.3 | 88.2 | | deg | extracted core, loops |
+| phase margin, VMID buffer | -40, 27, 125 C | 64.0 | 68.9 | | deg | extracted core, loops |
 | reference current after a supply ramp or an EN edge | -40, 27, 125 C | 6.25 | 9.99 | 18.1 | uA | extracted core, startup |
 | supply at which the reference fires, 1 ms ramp | -40, 27, 125 C | 0.81 | 0.90 | 1.24 | V | extracted core, startup |
 | output swing above VMID, 1% compression | DC, at the corner's temperature | 0.686 (ss_cold) | 0.786 | 0.884 (ff_hot) | V | schematic, swing (`make swing`); tt and ss_cold from the run before the trim and power-down |
 | output swing below VMID, 1% compression | DC, at the corner's temperature | 0.684 (ss_cold) | 0.888 | 0.963 (ff_hot) | V | as above |
 | model against transistors, Zt at 100 kHz | each corner | -0.05 | -0.04 | -0.03 | % | model bench |
 | supply current, EN low | -40, 27, 125 C | 0.071 | 0.077 | 4.20 (ff_hot, 125 C) | uA | extracted core, powerdown |
-| wake-up from EN rising, current source at IIN | -40, 27, 125 C | 8.5 | 10.1 | 11.7 (ss_cold, 125 C) | us | extracted core, powerdown |
-| offset trim range at the INA input, each side, 1.62 V | -40, 27, 125 C | 6.25 (ff_hot, 125 C) | 6.32 and 6.46 | | mV | extracted core, trim |
-| trimmed offset at the INA input, \|mean\| + 3 sigma | tt, 27 C, 30 samples | | 0.139 | | mV | extracted core, trim |
+| wake-up from EN rising, current source at IIN | -40, 27, 125 C | 8.8 | 10.4 | 12.0 (ss_cold, 125 C) | us | extracted core, powerdown |
+| offset trim range at the INA input, each side, 1.62 V | -40, 27, 125 C | 6.25 (ff_hot, 125 C) | 6.33 and 6.46 | | mV | extracted core, trim |
+| trimmed offset at the INA input, \|mean\| + 3 sigma | tt, 27 C, 30 samples | | 0.146 | | mV | extracted core, trim |
 
 The transimpedance follows Rf, which moves with the resistor corner and with temperature:
 the highest value is at ss_cold (resistors high) at 125 C and the lowest at ff_hot
@@ -146,18 +148,18 @@ the row gives another (extracted core, the psrr bench of the whole run):
 
 | corner | drive referenced to | trim code | 1 kHz | 100 kHz | 1 MHz |
 |---|---|---|---|---|---|
-| tt | VSS | 1000000 | -60.0 dB | -12.2 dB | -24.3 dB |
-| tt | VMID | 1000000 | -62.6 dB | -31.6 dB | -25.4 dB |
-| tt | VMID | 0000000 | -28.1 dB | -29.2 dB | -25.3 dB |
-| tt | VMID | 1111111 | -28.0 dB | -26.9 dB | -26.1 dB |
-| ss_cold | VSS | 1000000 | -58.6 dB | -12.7 dB | -25.7 dB |
-| ss_cold | VMID | 1000000 | -60.6 dB | -33.2 dB | -26.5 dB |
-| ss_cold | VMID | 0000000 | -28.0 dB | -30.6 dB | -26.8 dB |
-| ss_cold | VMID | 1111111 | -27.8 dB | -25.7 dB | -26.0 dB |
-| ff_hot | VSS | 1000000 | -60.6 dB | -11.7 dB | -23.1 dB |
-| ff_hot | VMID | 1000000 | -63.5 dB | -30.5 dB | -24.7 dB |
-| ff_hot | VMID | 0000000 | -28.1 dB | -28.1 dB | -24.4 dB |
-| ff_hot | VMID | 1111111 | -28.4 dB | -28.5 dB | -26.7 dB |
+| tt | VSS | 1000000 | -60.0 dB | -12.5 dB | -24.5 dB |
+| tt | VMID | 1000000 | -62.6 dB | -31.9 dB | -25.6 dB |
+| tt | VMID | 0000000 | -28.1 dB | -29.5 dB | -25.5 dB |
+| tt | VMID | 1111111 | -28.0 dB | -26.7 dB | -26.2 dB |
+| ss_cold | VSS | 1000000 | -58.6 dB | -13.0 dB | -26.0 dB |
+| ss_cold | VMID | 1000000 | -60.6 dB | -33.4 dB | -26.6 dB |
+| ss_cold | VMID | 0000000 | -28.0 dB | -30.8 dB | -26.9 dB |
+| ss_cold | VMID | 1111111 | -27.8 dB | -25.5 dB | -26.1 dB |
+| ff_hot | VSS | 1000000 | -60.6 dB | -12.0 dB | -23.5 dB |
+| ff_hot | VMID | 1000000 | -63.5 dB | -30.7 dB | -24.9 dB |
+| ff_hot | VMID | 0000000 | -28.1 dB | -28.4 dB | -24.7 dB |
+| ff_hot | VMID | 1111111 | -28.3 dB | -28.1 dB | -26.7 dB |
 
 At the middle code the trim's tap sits at VMID and adds nothing: the figures at 100 kHz are
 within 0.6 dB of the channel's before the trim was added (-32.2, -33.8 and -30.9 dB), which
@@ -210,7 +212,7 @@ at both ends, so it draws nothing.
 The code is found by seven successive approximations, MSB first, keeping each bit whose trial
 still leaves V(OUT) - V(VMID) below zero (the trim bench; the calibration logic that will
 do it on chip is not built yet). All figures are from the trim bench of the whole run,
-extracted core with the DAC's schematic; the residuals and drift come from 30 mismatch
+extracted core with the DAC extracted; the residuals and drift come from 30 mismatch
 samples at tt, each trimmed at 27 C and 1.8 V and then moved with its code held.
 
 | figure | condition | tt | ss_cold | ff_hot | unit |
@@ -218,24 +220,24 @@ samples at tt, each trimmed at 27 C and 1.8 V and then moved with its code held.
 | correction at 0000000 | 1.62 V, least of -40, 27, 125 C | -6.45 (125 C) | -6.50 (125 C) | -6.40 (125 C) | mV |
 | correction at 1111111 | 1.62 V, least of -40, 27, 125 C | 6.30 (125 C) | 6.36 (125 C) | 6.25 (125 C) | mV |
 | largest step, every code | 1.98 V, the corner's temperature | 0.136 | 0.137 | 0.134 | mV |
-| smallest step, every code | 1.98 V, the corner's temperature | 0.118 | 0.120 | 0.093 | mV |
-| smallest step, every code | 1.62 V, 125 C | 0.091 | 0.097 | 0.070 | mV |
-| trimmed offset, \|mean\| + 3 sigma | 27 C, 1.8 V | 0.139 | | | mV |
+| smallest step, every code | 1.98 V, the corner's temperature | 0.118 | 0.120 | 0.099 | mV |
+| smallest step, every code | 1.62 V, 125 C | 0.093 | 0.097 | 0.076 | mV |
+| trimmed offset, \|mean\| + 3 sigma | 27 C, 1.8 V | 0.146 | | | mV |
 | trimmed at 27 C, then at -40 C | | 0.258 | | | mV |
-| trimmed at 27 C, then at 125 C | | 0.155 | | | mV |
-| trimmed at 1.8 V, then at 1.62 V | | 0.585 | | | mV |
-| trimmed at 1.8 V, then at 1.98 V | | 0.577 | | | mV |
+| trimmed at 27 C, then at 125 C | | 0.172 | | | mV |
+| trimmed at 1.8 V, then at 1.62 V | | 0.594 | | | mV |
+| trimmed at 1.8 V, then at 1.98 V | | 0.581 | | | mV |
 | trimmed drift at the TIA output, \|mean\| + 3 sigma | -40 to 125 C | 1.52 | | | uV/C |
 | input-referred noise at 100 kHz, codes 0000000 / 1000000 / 1111111 | 125 C | 2.960 / 2.961 / 2.961 | 2.929 / 2.929 / 2.929 | 3.012 / 3.012 / 3.012 | pA/rtHz |
 
 Each step is the correction's change between neighbouring codes. The step is largest at the
 top of the supply, where the string's tap spacing, VDD/128, is widest, and the range is least
 at the bottom. The smallest steps were read at ff_hot and 125 C, where several levels of the
-tree switch at once: 0.093 mV from 95 to 96, 0.108 mV from 111 to 112 and 0.113 mV from 79 to
+tree switch at once: 0.099 mV from 95 to 96, 0.112 mV from 111 to 112 and 0.114 mV from 79 to
 80 at 1.98 V (the plot below). Every step stays above zero, so the transfer is monotonic at
 every corner run. A sign search ends within one step of zero, so the trimmed residual is at
 most one step, 0.14 mV, plus the spread of the step itself. A trim taken at 1.8 V holds within 0.6 mV over the supply range, but only just
-(0.585 mV), because the correction is a fixed fraction of VDD and moves by 10% of itself from
+(0.594 mV), because the correction is a fixed fraction of VDD and moves by 10% of itself from
 1.8 V to 1.62 V or 1.98 V, up to 0.7 mV for a channel that needs the whole range. A chip that
 trims at its own supply removes that term.
 
@@ -279,9 +281,9 @@ with a 4 uA peak, 100 kHz current into IIN from a 1 Mohm, 2 pF source:
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 9.9 us | 10.1 us | 10.5 us |
-| ss_cold | 10.9 us | 11.2 us | 11.7 us |
-| ff_hot | 8.5 us | 8.7 us | 9.0 us |
+| tt | 10.2 us | 10.4 us | 10.8 us |
+| ss_cold | 11.2 us | 11.6 us | 12.0 us |
+| ff_hot | 8.8 us | 9.0 us | 9.4 us |
 
 These are the channel's own times: the bench opens the motional branch and drives IIN from a
 current source. A driven resonator adds its own settling. Its motional current builds up with
@@ -305,8 +307,8 @@ from the whole run, beside the transistors' (extracted core):
 | figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
 | Zt at 100 kHz (kohm) | 99.82 | 99.85 | 109.50 | 109.56 | 90.92 | 90.95 |
-| phase at 100 kHz (deg) | -3.50 | -3.39 | -5.08 | -4.91 | -2.34 | -2.27 |
-| bandwidth (MHz) | 2.39 | 2.57 | 1.67 | 1.79 | 3.51 | 3.77 |
+| phase at 100 kHz (deg) | -3.55 | -3.43 | -5.13 | -4.96 | -2.38 | -2.31 |
+| bandwidth (MHz) | 2.37 | 2.53 | 1.66 | 1.78 | 3.45 | 3.70 |
 | noise at 100 kHz (pA/rtHz) | 2.67 at 27 C | | 2.37 at -40 C | | 3.02 at 125 C | 3.01 at 125 C |
 | offset, \|mean\| + 3 sigma (mV) | 4.59 | 5.15 | 4.80 | 5.06 (schematic) | 4.37 | 4.52 (schematic) |
 | THD at 4 uA peak (dB) | -65.7 | -69.4 | -54.0 | | -77.9 | |
@@ -349,20 +351,77 @@ figures.
 
 ## Layout
 
-| cell | area | size | checks |
-|---|---|---|---|
-| opamp | 11434 um^2 | 76.5 um x 149.5 um | DRC (Magic, KLayout), LVS and extraction in `signoff run signoff/opamp.toml` |
-| ina_res | 8707 um^2 | 84.2 um x 103.1 um | the same in `signoff run signoff/ina_res.toml` |
-| bias | 5757 um^2 | 127.1 um x 45.3 um | the same in `signoff run signoff/opamp.toml`, with its EN devices; the channel simulates it extracted |
+Every leaf is drawn by its own klayout.db script and signed off alone, and the top cell places
+them all. The channel's benches simulate every leaf extracted.
 
-The op-amp's input pair is common-centroid and interdigitated with dummies and a guard ring,
-and the folding sources and the mirror are interdigitated. The INA's array places every
-resistor of one ratio about one centre, with a dummy at each end. Rf with Cf, the VMID
-divider, the trim DAC and the pull-down cell are not drawn yet, and the channel has no top
-cell, so no GDS or LEF of the whole channel exists; signoff/pending lists it.
+| cell | area | size | sign-off |
+|---|---|---|---|
+| opamp | 11434 um^2 | 76.5 um x 149.5 um | `signoff run signoff/opamp.toml`, open-loop gain |
+| ina_res | 8707 um^2 | 84.3 um x 103.3 um | signoff/ina_res.toml, R3/R2 and 1 + 2 R1/Rg |
+| bias | 5757 um^2 | 127.1 um x 45.3 um | signoff/opamp.toml, with its EN devices |
+| tia_fb | 1737 um^2 | 28.1 um x 61.9 um | signoff/tia_fb.toml, Rf at 100 kHz with Cf |
+| vmid_div | 16300 um^2 | 130.4 um x 125.0 um | signoff/vmid_div.toml, MID against VDD/2 |
+| trim_dac | 29451 um^2 | 222.9 um x 132.1 um | signoff/trim_dac.toml, the reach at both end codes |
+| pulldown | 260 um^2 | 16.1 um x 16.1 um | signoff/pulldown.toml, each switch's leakage |
+| channel | 186551 um^2 | 553.4 um x 337.1 um | signoff/channel_drawn.toml, transimpedance and bandwidth |
+
+Each configuration runs both DRC decks, LVS and the extraction, and holds its row at the three
+corners and at -40, 27 and 125 C on the extracted netlist.
+
+- The op-amp's input pair is common-centroid and interdigitated with dummies and a guard ring,
+  and the folding sources and the mirror are interdigitated.
+- The INA's array places every resistor of one ratio about one centre, with a dummy at each end.
+- The VMID divider interleaves its halves (A B B A A B B A) between edge dummies, all units in
+  one orientation, under its sixteen filter plates.
+- The trim string is one row of 128 segments with a dummy at each end, and Rt is 25 units of
+  the same res_high_po as Rf, so that Rf/Rt tracks over temperature. The tree is sixteen equal
+  columns of lvt transmission gates, each a subtree of eight string taps.
+- Rf's two units lie beside the two Cf plates, whose bottom plate is on TIA_OUT, so that its
+  substrate load stays off the summing node.
+
+The op-amps and the bias sit in one row over a routing channel and the other leaves in one row
+under it, hung from the channel. A0 is over the feedback network and the DAC, whose OUT end faces
+them. A1 is mirrored about the axis it shares with A2, with the resistor array centred under
+that axis, so TIA_OUT and REF drop into the two inputs as a mirrored pair on adjacent tracks.
+The straps are listed net by net in layout/channel.py: met3 from each pin to its track and met4
+along the channel, and none runs on met3 or met4 over a MIM plate (the script stops if one
+would). VDD and VSS are met5 rings. The pins sit at the left end of the channel's tracks, so no
+pin strap crosses a leaf. The plan sketched them along the bottom edge.
+
+On the whole channel's extraction (`signoff run signoff/channel_drawn.toml`, 2026-12-25) the
+transimpedance at 100 kHz reads 83.6 kohm to 119.3 kohm (99.9 kohm at tt, 27 C) and the
+bandwidth 1.81 MHz at worst (ss_cold, -40 C, 2.54 MHz at tt, 27 C), within 0.05 MHz of the
+extracted core's figures at every corner and temperature.
+
+The top cell's own wiring, from Magic's extraction of the whole channel with each leaf's own
+extraction taken off (the wiring bench of signoff/channel_drawn.toml, layout/wiring.py):
+
+| net | wiring | budget |
+|---|---|---|
+| IIN | 33.2 fF | under 50 fF |
+| TIA_OUT | 70.5 fF | |
+| REF | 64.5 fF | |
+| TIA_OUT - REF | 6.0 fF | within 10 fF |
+| OUT | 82.7 fF | beside the 10 pF load |
+
+The estimated wire loads of the channel's wiring levels (cells/channel.spice and the copies in
+the block benches) carry these four figures, rounded, so that the runs of signoff/channel.toml
+see the drawn wiring. The channel is 0.187 mm^2 against the plan's 0.16 mm^2: the leaves alone
+take 0.119 mm^2, and two rows of them with the channel and the rings need about 0.180 mm^2, so
+the budget needs smaller leaves (Design failures, Whole channel over its area budget).
+
+![Channel layout](channel_layout.png)
 
 ![Op-amp layout](opamp_layout.png)
 
 ![INA resistor array layout](ina_res_layout.png)
 
 ![Bias cell layout](bias_layout.png)
+
+![Trim DAC layout](trim_dac_layout.png)
+
+![VMID divider layout](vmid_div_layout.png)
+
+![Feedback network layout](tia_fb_layout.png)
+
+![Pull-down cell layout](pulldown_layout.png)

@@ -275,6 +275,61 @@ Each note says what failed, the cause and the fix. Runs are schematic simulation
   and ss_cold 603 times in 30 minutes, and both timed out again. The datasheet keeps
   the tt and ss_cold swing from the run before the trim and the power-down, and says so.
 
+## Whole channel layout
+
+Runs are `signoff run signoff/channel_drawn.toml` and layout/wiring.py on the merged extraction
+of the whole channel.
+
+### Supply rings left unconnected
+- **Failed:** the first top cell passed DRC, but LVS put the body of every NMOS, the sources on
+  VSS, a MIM bottom plate and a resistor end on a net of their own, untied from VSS.
+- **Cause:** the VSS tracks of the routing channel stopped 1.6 um from the die edge, short of the
+  outer ring's centre, so no via4 joined them to the VSS ring that carries the VSS label.
+- **Fix:** each supply track runs to its own ring's outer edge. The IIN shields are too narrow for
+  a via4 and reach the lower VSS track by a met3 post under the rings instead.
+
+### Straps rising through an empty row
+- **Failed:** TIA_OUT read 100 fF of top-cell wiring against 70 fF on REF, 30 fF apart against
+  the plan's 10 fF, and IIN read 40 fF against 50 fF.
+- **Cause:** the lower row stood on the die's bottom edge, so the straps of the short leaves rose
+  through the empty space above them: 100 um from tia_fb and 146 um from the pull-down cell,
+  both on TIA_OUT, and 87 um of IIN from tia_fb.
+- **Tried first:** spare tracks beside the INA pair and IIN cut IIN to 40 fF but took more off
+  REF's long track than off TIA_OUT, and the pair moved 30 fF apart. Moving the pair to the top
+  of the channel made it 33 fF.
+- **Fix:** the lower row hangs from the channel, so every strap into it is a few microns long.
+  The pair now reads 70.5 fF and 64.5 fF (6.0 fF apart) and IIN 33.2 fF.
+
+### Finger merge refused a scaled number
+- **Failed:** layout/merge_fingers.py stopped on the whole channel's extraction.
+- **Cause:** Magic writes a large perimeter with a scale suffix (ps=1.461k on a dummy whose
+  diffusion is the bias cell's whole VDD stripe), which float() can't read.
+- **Fix:** the merge reads SPICE numbers with their suffixes, with a test.
+
+### Whole channel over its area budget
+- **Failed:** the plan gives the whole channel 0.16 mm^2.
+- **Attempts:** (1) every passive leaf and the bias in one row under the op-amps: 0.225 mm^2
+  (656.7 um x 342.6 um, with a stand-in of 250 um x 140 um for the DAC, which came out at
+  222.9 um x 132.1 um). (2) The bias moved into the op-amp row and the DAC mirrored so that its
+  OUT faces the feedback network: 0.185 mm^2. (3) No spare tracks in the channel and 2 um between
+  leaves instead of 2.5 um: 0.185 mm^2 (551.7 um x 334.7 um), which loses the wiring margins
+  above and was not kept. The drawn channel is 553.4 um x 337.1 um, 0.187 mm^2.
+- **Analysis:** the leaves alone take 0.119 mm^2 (five op-amps 0.057, the DAC 0.029, the VMID
+  filter 0.016, the array, the bias, Rf with Cf and the pull-down 0.016). Two rows whose leaves
+  can't be split more evenly than 522 um and 501 um, 149.5 um and 132.1 um tall, with a 38 um
+  channel and 6.8 um of rings at each edge, need 0.180 mm^2 at best. The budget needs smaller
+  leaves: the VMID filter's sixteen 1.8 pF plates, or the bias cell's single 127 um mirror row,
+  which leaves 105 um of the op-amp row empty above it. The goal stays listed in
+  signoff/pending.
+
+### Trim faults that patched the netlist alone
+- **Failed:** the two planted faults of the trim changed cells/trim_dac.py only. With the DAC
+  simulated from its layout, a patched netlist no longer matches the extraction, so the fault
+  would stop the run instead of failing its row.
+- **Fix:** the layout script takes the tree's gate drives (drive()) and the string switch's gate
+  from the generator, so each fault's patch changes netlist and layout alike and the build
+  redraws and extracts the DAC. rf_unit_length patches tia_fb's netlist and its layout script.
+
 ## Model
 
 ### THD 20 dB worse than the transistors
