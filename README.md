@@ -232,8 +232,10 @@ CI (`bash .ci/run`) installs what it uses, runs `make test`, builds every layout
 channel's LEF and the extractions from source, prints signoff/pending and then runs
 `signoff run` on each configuration in signoff/, so that the verdict comes last.
 
-With every leaf extracted, `signoff run signoff/channel.toml` took 40 min of wall time on
-8 cores on 2026-12-25 (spec 25 min, faults 15 min, with other runs beside it), against the
-30 minutes that CI aims at. The extracted trim DAC's 3,700 coupling capacitors slow every
-bench of the channel: the func bench at tt took 22 min on one core against 17 min with them
-lumped to VSS.
+CI took 40 min 27 s of wall time on 8 cores in a clean clone beside the locked limits with an
+empty HOME on 2026-12-25, of which the channel's configuration took 37 min (spec 25.7 min,
+faults 11.2 min). That is over the 30 minutes that CI aims at, and it is recorded as a failure
+(Design failures, CI over its half hour with every leaf extracted): the extracted trim DAC's
+3,700 coupling capacitors slow every bench of the channel. Every configuration ended in
+SIGNOFF PASS with its lock item passed, but for channel_drawn, which ends in SIGNOFF OPEN with
+only the area goal open.

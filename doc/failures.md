@@ -322,6 +322,20 @@ of the whole channel.
   which leaves 105 um of the op-amp row empty above it. The goal stays listed in
   signoff/pending.
 
+### CI over its half hour with every leaf extracted
+- **Failed:** CI took 40 min 27 s on a clean clone (2026-12-25), 37 min of it in
+  `signoff run signoff/channel.toml` (spec 25.7 min, faults 11.2 min), against 11 min and
+  6 min before the DAC, the divider, Rf with Cf and the pull-down were simulated extracted. CI
+  aims at 30 minutes.
+- **Cause:** the benches' CPU time doubled, from about 5,000 s to 10,200 s. The trim DAC's
+  merged extraction carries 3,700 coupling capacitors among its tree and string nodes, and every
+  bench of the channel carries the DAC. The trim sweeps (2,830 s), func (2,710 s), cmrr,
+  loops and powerdown (about 850 s each) take most of it.
+- **Tried:** the DAC's coupling capacitors lumped to VSS at both ends cut the func bench at tt
+  from 22 min to 17 min on one core, too little to matter, and was not kept.
+- **Outcome:** open. The plan's repair of the trim sweeps (the code swept in one transient, and
+  the trim faults aimed at a short bench) is the next step.
+
 ### Trim faults that patched the netlist alone
 - **Failed:** the two planted faults of the trim changed cells/trim_dac.py only. With the DAC
   simulated from its layout, a patched netlist no longer matches the extraction, so the fault
