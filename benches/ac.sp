@@ -8,6 +8,8 @@ vdrvb drvbs drvref 0
 itest 0 iin dc 0 ac 1    $ current into IIN, the resonator as its source impedance
 
 .control
+* KLU solves the channel in about half the time
+option klu
 op
 source $ROOT/benches/guards.ngs
 ac dec 40 1k 100meg

@@ -11,7 +11,7 @@ rsup vsup vdd 1
 vcell vdd vdd_bias 0    $ ammeter in the bias cell's supply
 
 * BIAS
-xbias vdd_bias 0 en ib0 ib1 ib2 ib3 ib4 bias
+xbias vdd_bias 0 en ib0 ib1 ib2 ib3 ib4 ib5 bias
 ven en_drv 0 {vdd}
 ren en_drv en 1k    $ EN from a driver with 1 kohm of output resistance
 cw_ib0 ib0 0 20f    $ wire
@@ -27,6 +27,7 @@ xa1 vdd 0 mid out1 out1 ib1 opamp
 xa2 vdd 0 mid out2 out2 ib2 opamp
 xa3 vdd 0 mid out3 out3 ib3 opamp
 xa4 vdd 0 mid out4 out4 ib4 opamp
+vib5 ib5 0 {vdd/2}    $ the comparator's bias input, about mid-supply
 
 * REFERENCE READ FROM NETS
 ereference reference 0 xbias.source 0 1

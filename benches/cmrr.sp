@@ -8,29 +8,33 @@ ina cmrr bench: differential over common-mode gain at DC, with bias, TIA and VMI
 .include $ROOT/benches/reference.spice
 
 * INA DRIVEN FROM THE BENCH, THE REST OF THE CHANNEL AS BUILT
-.subckt ina_bench VDD VSS IIN INM INP OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 bias
+.subckt ina_bench VDD VSS IIN INM INP OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN CMP
+xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 IB5 bias
 xtia VDD VSS IIN VMID TIA_OUT IB0 tia
 xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
 xvmid VDD VSS EN VMID IB4 vmid
 xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
 xpull VDD VSS EN OUT VMID TIA_OUT pulldown
-cw_tia TIA_OUT VSS 70f    $ wire
+xcmp VDD VSS CAL_EN OUT VMID CMP IB5 cal_cmp
+cw_tia TIA_OUT VSS 72f    $ wire
 cw_vmid VMID VSS 80f      $ wire
-cw_ref INP VSS 65f        $ wire, REF in the channel
-cw_out OUT VSS 85f        $ wire
+cw_ref INP VSS 66f        $ wire, REF in the channel
+cw_out OUT VSS 117f        $ wire
 cw_ib0 IB0 VSS 20f        $ wire, bias lines
 cw_ib1 IB1 VSS 20f        $ wire
 cw_ib2 IB2 VSS 20f        $ wire
 cw_ib3 IB3 VSS 20f        $ wire
 cw_ib4 IB4 VSS 20f        $ wire
+cw_ib5 IB5 VSS 20f        $ wire
 cw_trim IIN VSS 15f       $ wire
 cw_en EN VSS 60f          $ wire
+cw_cal CAL_EN VSS 20f     $ wire
 .ends ina_bench
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 iin inm inp out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 ina_bench
+xdut vdd 0 iin inm inp out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_en cmp ina_bench
+ccmp cmp 0 10f
 cout out 0 10p
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}
@@ -44,6 +48,8 @@ vinp inp_s vmid dc 0 ac 0
 rinp inp_s inp 1k
 
 .control
+* KLU solves the channel in about half the time
+option klu
 op
 source $ROOT/benches/guards.ngs
 

@@ -7,6 +7,8 @@ vdrv drvs drvref 0
 vdrvb drvbs drvref 0
 
 .control
+* KLU solves the channel in about half the time
+option klu
 option temp=125
 op
 let vout = v(out) - v(vmid)

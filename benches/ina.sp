@@ -5,13 +5,13 @@ INA block bench: differential gain at 100 kHz and -3 dB bandwidth into 10 pF, wi
 
 * INA WITH ITS BIAS AND VMID
 .subckt ina_block VDD VSS INM INP OUT VMID EN
-xbias VDD VSS EN VSS IB1 IB2 IB3 IB4 bias    $ IB0 feeds the TIA, absent here
+xbias VDD VSS EN VSS IB1 IB2 IB3 IB4 VSS bias    $ IB0 feeds the TIA, absent here
 xina VDD VSS INM INP VMID OUT IB1 IB2 IB3 ina
 xvmid VDD VSS EN VMID IB4 vmid
-cw_tia INM VSS 70f     $ wire
-cw_ref INP VSS 65f     $ wire
+cw_tia INM VSS 72f     $ wire
+cw_ref INP VSS 66f     $ wire
 cw_vmid VMID VSS 80f   $ wire
-cw_out OUT VSS 85f     $ wire
+cw_out OUT VSS 117f     $ wire
 cw_ib1 IB1 VSS 20f     $ wire
 cw_ib2 IB2 VSS 20f     $ wire
 cw_ib3 IB3 VSS 20f     $ wire

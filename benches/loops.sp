@@ -6,8 +6,8 @@ channel loops bench: Tian's probe at each op-amp output, in place
 .include $ROOT/benches/reference.spice
 
 * THE CHANNEL'S WIRING, FROM THE SAME LEAF CELLS, WITH A PROBE AT EACH OP-AMP OUTPUT
-.subckt channel_loops VDD VSS IIN REF OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 bias
+.subckt channel_loops VDD VSS IIN REF OUT VMID EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN CMP
+xbias VDD VSS EN IB0 IB1 IB2 IB3 IB4 IB5 bias
 
 * tia
 xa0 VDD VSS VMID IIN drv_a0 IB0 opamp
@@ -42,24 +42,28 @@ cw_mid MID VSS 10f
 * trim and power-down
 xtrim VDD VSS EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VMID IIN trim_dac
 xpull VDD VSS EN OUT VMID TIA_OUT pulldown
+xcmp VDD VSS CAL_EN OUT VMID CMP IB5 cal_cmp
 
 * channel wires
-cw_tia TIA_OUT VSS 70f
+cw_tia TIA_OUT VSS 72f
 cw_vmid VMID VSS 80f
-cw_ref REF VSS 65f
-cw_out OUT VSS 85f
+cw_ref REF VSS 66f
+cw_out OUT VSS 117f
 cw_ib0 IB0 VSS 20f
 cw_ib1 IB1 VSS 20f
 cw_ib2 IB2 VSS 20f
 cw_ib3 IB3 VSS 20f
 cw_ib4 IB4 VSS 20f
+cw_ib5 IB5 VSS 20f
 cw_trim IIN VSS 15f
 cw_en EN VSS 60f
+cw_cal CAL_EN VSS 20f
 .ends channel_loops
 
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut vdd 0 iin ref out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 channel_loops
+xdut vdd 0 iin ref out vmid en trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_en cmp channel_loops
+ccmp cmp 0 10f
 cout out 0 10p
 cnext vmid 0 10p
 xres drv iin 0 resonator q={q}
@@ -72,6 +76,8 @@ vdrv drvs drvref 0
 vdrvb drvbs drvref 0
 
 .control
+* KLU solves the channel in about half the time
+option klu
 op
 source $ROOT/benches/guards.ngs
 

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from block_benches import bench_bias, bench_ina, bench_margins, bench_tail_margin, bench_tia, bench_vmid, block_run
+from calibration import bench_cal
 from large_signal import (bench_drift, bench_func, bench_offset, bench_overload, bench_psrr, bench_resonance,
                           bench_startup, bench_supply, bench_swing, bench_thd)
 from modes import bench_powerdown
@@ -34,6 +35,7 @@ BENCHES = {
     "thd": (bench_thd, "tran"),
     "resonance": (bench_resonance, None),
     "powerdown": (bench_powerdown, "tran"),
+    "cal": (bench_cal, "tran"),
 }
 
 

@@ -1,6 +1,6 @@
 * MODE PINS
-* EN high and the trim code from the parameter code (64 is 1000000, no correction), each pin from
-* a driver with 1 kohm of output resistance. A deck may set code, or alter the sources.
+* EN high, CAL_EN low and the trim code from the parameter code (64 is 1000000, no correction), each
+* pin from a driver with 1 kohm of output resistance. A deck may set code, or alter the sources.
 .param code=64
 ven en_drv 0 {vdd}
 ren en_drv en 1k
@@ -18,3 +18,5 @@ vtrim1 trim1_drv 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 rtrim1 trim1_drv trim1 1k
 vtrim0 trim0_drv 0 {vdd * (code - 2 * floor(code / 2))}
 rtrim0 trim0_drv trim0 1k
+vcal_en cal_en_drv 0 0
+rcal_en cal_en_drv cal_en 1k

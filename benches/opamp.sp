@@ -4,7 +4,7 @@ op-amp open-loop bench: DC gain, unity-gain frequency and phase margin into 10 k
 vsup vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 * The spare outputs run into ground, so they carry their current as in the channel.
-xbias vdd 0 en ib0 0 0 0 0 bias
+xbias vdd 0 en ib0 0 0 0 0 0 bias
 ven en_drv 0 {vdd}
 ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 vib ib0 ib 0    $ senses the reference current at the op-amp's IB port

@@ -28,6 +28,8 @@ csource iin 0 2p
 .save i(vreference)
 
 .control
+* KLU solves the channel in about half the time
+option klu
 * EN EDGES
 let fall_end = tfall + tedge
 let rise_end = trise + tedge

@@ -14,6 +14,8 @@ rret_vmid drvret drvref 1m
 .csparam vdd_level={vdd}
 
 .control
+* KLU solves the channel in about half the time
+option klu
 op
 source $ROOT/benches/guards.ngs
 

@@ -11,6 +11,8 @@ vdrvb drvbs drvref 0
 .save v(out) v(vmid) v(vdd) v(en) v(xdut.tia_out) i(vreference)
 
 .control
+* KLU solves the channel in about half the time
+option klu
 * FAST RAMP
 set guard_file = guards_fast.dat
 tran 20n 60u 0 100n uic

@@ -9,6 +9,8 @@ vdrvb drvbs drvref 0
 .save i(vreference)
 
 .control
+* KLU solves the channel in about half the time
+option klu
 tran 100n 100u 0 1u
 let isup = i(vsup)
 wrdata supply.dat isup

@@ -5,7 +5,7 @@ rsup vsup vdd 1
 * BIAS AND OP-AMP
 * Only IB0 is loaded. The spare outputs go to VSS, where they carry their current and
 * leave pbias as it is.
-xbias vdd 0 en ib0 0 0 0 0 bias
+xbias vdd 0 en ib0 0 0 0 0 0 bias
 ven en_drv 0 {vdd}
 ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 xdut vdd 0 inp out out ib0 opamp

@@ -7,11 +7,11 @@ TIA block bench: transimpedance at 100 kHz and -3 dB bandwidth, resonator at IIN
 
 * TIA WITH ITS BIAS, VMID AND NEXT STAGE
 .subckt tia_block VDD VSS IIN VMID EN
-xbias VDD VSS EN IB0 IB1 VSS VSS IB4 bias    $ IB2 and IB3 feed A2 and A3, absent here
+xbias VDD VSS EN IB0 IB1 VSS VSS IB4 VSS bias    $ IB2 and IB3 feed A2 and A3, absent here
 xtia VDD VSS IIN VMID TIA_OUT IB0 tia
 xvmid VDD VSS EN VMID IB4 vmid
 xa1 VDD VSS TIA_OUT A1_OUT A1_OUT IB1 opamp    $ A1's input, its loop closed as a follower
-cw_tia TIA_OUT VSS 70f    $ wire
+cw_tia TIA_OUT VSS 72f    $ wire
 cw_vmid VMID VSS 80f      $ wire
 cw_ib0 IB0 VSS 20f        $ wire
 cw_ib1 IB1 VSS 20f        $ wire

@@ -1,4 +1,4 @@
-channel trim bench: code by successive approximation, trimmed residuals and the whole transfer
+channel trim bench: code by successive approximation, trimmed residuals, end codes and the whole transfer
 .param q=1000
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -16,94 +16,118 @@ set guard_file = guards_last.dat
 
 * POINT RECORD
 * Every operating point goes into one table, marked by its kind: 0 search, 1 trimmed, 2 low
-* supply, 3 high supply, 4 sweep, 5 cold, 6 hot. A vector that the loops keep must be made here,
-* before the first analysis, so that it lives in the const plot; one made later belongs to the
-* plot of the last op and is lost at the next.
+* supply, 3 high supply, 4 end code, 5 cold, 6 hot, 7 check of the swept transfer. A vector that
+* the loops keep must be made here, before the first analysis, so that it lives in the const
+* plot; one made later belongs to the plot of the last op and is lost at the next.
 let point_count = 0
-let point_kind = vector(140)
-let point_code = vector(140)
-let point_supply = vector(140)
-let point_out = vector(140)
-let point_iref = vector(140)
-let point_vdd = vector(140)
-let point_vmid = vector(140)
-let point_tia = vector(140)
+let point_kind = vector(20)
+let point_code = vector(20)
+let point_supply = vector(20)
+let point_out = vector(20)
+let point_iref = vector(20)
+let point_vdd = vector(20)
+let point_vmid = vector(20)
+let point_tia = vector(20)
 let trim_kind = 0
 let trim_code = 64
 let trim_supply = @vsup[dc]
 let run_supply = @vsup[dc]
-let sweep_codes = $SWEEP_CODES
-let sweep_step = $SWEEP_STEP
+let run_search = $RUN_SEARCH
+let run_ends = $RUN_ENDS
+let run_sweep = $RUN_SWEEP
+let search_result = 0
 
 * SEARCH
 * A bit is kept while V(OUT) - V(VMID) is still below zero, so the search ends on the largest
 * code whose output is negative, or on 0000000 when none is.
-let search_result = 0
-let search_bit = 64
-while search_bit >= 1
-  let trim_code[0] = search_result + search_bit
+if run_search
+  let search_bit = 64
+  while search_bit >= 1
+    let trim_code[0] = search_result + search_bit
+    source $ROOT/benches/trim_code.ngs
+    op
+    source $ROOT/benches/guards.ngs
+    source $ROOT/benches/trim_point.ngs
+    if v(out) - v(vmid) < 0
+      let search_result[0] = trim_code
+    end
+    let search_bit[0] = search_bit / 2
+  end
+
+  * TRIMMED, AND THE SUPPLY MOVES
+  let trim_kind[0] = 1
+  let trim_code[0] = search_result
   source $ROOT/benches/trim_code.ngs
   op
   source $ROOT/benches/guards.ngs
   source $ROOT/benches/trim_point.ngs
-  if v(out) - v(vmid) < 0
-    let search_result[0] = trim_code
-  end
-  let search_bit[0] = search_bit / 2
+
+  let trim_kind[0] = 2
+  let trim_supply[0] = $SUPPLY_LOW
+  source $ROOT/benches/trim_code.ngs
+  op
+  source $ROOT/benches/guards.ngs
+  source $ROOT/benches/trim_point.ngs
+
+  let trim_kind[0] = 3
+  let trim_supply[0] = $SUPPLY_HIGH
+  source $ROOT/benches/trim_code.ngs
+  op
+  source $ROOT/benches/guards.ngs
+  source $ROOT/benches/trim_point.ngs
+  let trim_supply[0] = run_supply
 end
 
-* TRIMMED, AND THE SUPPLY MOVES
-let trim_kind[0] = 1
-let trim_code[0] = search_result
-source $ROOT/benches/trim_code.ngs
-op
-source $ROOT/benches/guards.ngs
-source $ROOT/benches/trim_point.ngs
+* END CODES
+if run_ends
+  let trim_kind[0] = 4
+  foreach level $END_CODES
+    let trim_code[0] = $level
+    source $ROOT/benches/trim_code.ngs
+    op
+    source $ROOT/benches/guards.ngs
+    source $ROOT/benches/trim_point.ngs
+  end
+end
 
-let trim_kind[0] = 2
-let trim_supply[0] = $SUPPLY_LOW
-source $ROOT/benches/trim_code.ngs
-op
-source $ROOT/benches/guards.ngs
-source $ROOT/benches/trim_point.ngs
-
-let trim_kind[0] = 3
-let trim_supply[0] = $SUPPLY_HIGH
-source $ROOT/benches/trim_code.ngs
-op
-source $ROOT/benches/guards.ngs
-source $ROOT/benches/trim_point.ngs
-
-* SWEEP
-* Each code is an operating point of its own, from the start. Newton does not converge from the
-* neighbouring code's solution in this channel, so a DC sweep redoes gmin stepping at each
-* point and gains nothing.
-let trim_kind[0] = 4
-let trim_supply[0] = run_supply
-let trim_code[0] = 0
-while trim_code < sweep_codes
-  source $ROOT/benches/trim_code.ngs
-  op
+* WHOLE TRANSFER IN ONE TRANSIENT
+* Each code is held for a few microseconds and read at the end of its step. The pins step as a
+* binary count, every edge on a step boundary. A handful of operating points check the sweep.
+if run_sweep
+  let trim_kind[0] = 7
+  foreach level $CHECK_CODES
+    let trim_code[0] = $level
+    source $ROOT/benches/trim_code.ngs
+    op
+    source $ROOT/benches/guards.ngs
+    source $ROOT/benches/trim_point.ngs
+  end
+$SWEEP_SOURCES
+  tran $SWEEP_STEP $SWEEP_STOP 0 $SWEEP_MAX_STEP
+  let vout = v(out) - v(vmid)
+  wrdata trim_sweep.dat vout
+  set guard_file = guards_sweep.dat
   source $ROOT/benches/guards.ngs
-  source $ROOT/benches/trim_point.ngs
-  let trim_code[0] = trim_code + sweep_step
+  set guard_file = guards_last.dat
 end
 
 * TEMPERATURE MOVES
 * Last, so that nothing after them runs away from the run's own temperature.
-let trim_code[0] = search_result
-source $ROOT/benches/trim_code.ngs
-let trim_kind[0] = 5
-option temp=$TEMP_COLD
-op
-source $ROOT/benches/guards.ngs
-source $ROOT/benches/trim_point.ngs
+if run_search
+  let trim_code[0] = search_result
+  source $ROOT/benches/trim_code.ngs
+  let trim_kind[0] = 5
+  option temp=$TEMP_COLD
+  op
+  source $ROOT/benches/guards.ngs
+  source $ROOT/benches/trim_point.ngs
 
-let trim_kind[0] = 6
-option temp=$TEMP_HOT
-op
-source $ROOT/benches/guards.ngs
-source $ROOT/benches/trim_point.ngs
+  let trim_kind[0] = 6
+  option temp=$TEMP_HOT
+  op
+  source $ROOT/benches/guards.ngs
+  source $ROOT/benches/trim_point.ngs
+end
 
 * TABLE
 setplot new

@@ -4,7 +4,7 @@ VMID block bench: V(VMID) - VDD/2 and the buffer's output impedance with the nex
 
 * BUFFER WITH ITS DIVIDER AND BIAS
 .subckt vmid_block VDD VSS VMID EN
-xbias VDD VSS EN VSS VSS VSS VSS IB4 bias    $ IB0 to IB3 feed A0 to A3, absent here
+xbias VDD VSS EN VSS VSS VSS VSS IB4 VSS bias    $ IB0 to IB3 feed A0 to A3, absent here
 xvmid VDD VSS EN VMID IB4 vmid
 cw_vmid VMID VSS 80f    $ wire
 cw_ib4 IB4 VSS 20f      $ wire

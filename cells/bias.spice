@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN IB0 IB1 IB2 IB3 IB4
+.subckt bias VDD VSS EN IB0 IB1 IB2 IB3 IB4 IB5
 
 * BETA MULTIPLIER
 * The mirror PMOS are lvt because a pfet_01v8 diode needs about 1.28 V at ss and -40 C,
@@ -21,6 +21,7 @@ XMOUT1 IB1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7
 XMOUT2 IB2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ four units, 10 uA
 XMOUT3 IB3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ four units, 10 uA
 XMOUT4 IB4 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units, 5 uA
+XMOUT5 IB5 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, 2.5 uA for the comparator, which needs no matching to the others
 
 * POWER-DOWN
 * EN low holds pbias at VDD and nbias at VSS, opens the kick leg and holds kick low. Left to its

@@ -1,5 +1,6 @@
 """Types out cells/trim_dac.spice, whose string and tree are too regular to write by hand."""
 import pathlib
+import sys
 
 BITS = 7
 TAPS = 2 ** BITS
@@ -8,8 +9,8 @@ RT_UNITS = 25
 # DEVICES
 SEGMENT = "sky130_fd_pr__res_high_po w=0.69 l=3.125"
 RT_UNIT = "sky130_fd_pr__res_high_po w=0.69 l=105.05"
-GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16"
-GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
+GATE_N = "sky130_fd_pr__nfet_01v8_lvt w=15 l=0.25 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16"
+GATE_P = "sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16"
 INV_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 INV_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 EN_N = "sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
@@ -110,4 +111,5 @@ def netlist():
 
 
 if __name__ == "__main__":
-    pathlib.Path(__file__).with_suffix(".spice").write_text(netlist())
+    target = sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).with_suffix(".spice")
+    pathlib.Path(target).write_text(netlist())

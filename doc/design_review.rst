@@ -337,9 +337,9 @@ Review of the plan's modes
 
 The plan's offset trim, power-down, calibration, sustaining loop and drawn channel were read
 against the circuit, with calculation, plain decks on the schematic cells and a Monte Carlo of
-the search. The plan was mended before design work. The trim and the power-down are built; the
-calibration logic is not, so finding 31, which concerns it, stays open with the calibration
-entry of signoff/pending.
+the search. The plan was mended before design work. Finding 31 is covered by the calibration as built:
+the comparator reads OUT and VMID through two matched 16 us filters and the logic waits 96 us
+a bit.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +364,8 @@ entry of signoff/pending.
      - OUT carries 0.63 mV rms at tt, 0.3 to 0.4 of a step at the INA input
      - serious
      - the comparator reads OUT - VMID through a low-pass near 10 kHz and waits 80 us a bit
-     - not built: the calibration logic stands in signoff/pending
+     - cal_cmp's two 16 us filters and trim_sar's 96 us wait; the cal_residual row of the
+       channel's run (the calibration on the transistors, 10 samples at tt)
    * - 32
      - The string's middle carries the whole supply ripple while VMID carries it filtered
      - (OUT - VMID)/VDD at 100 kHz: -13.3 dB with Rt = 137 kohm and the middle at VDD/2
@@ -405,3 +406,80 @@ entry of signoff/pending.
      - minor
      - corrected in the plan
      - none needed
+
+Review of the modes as built
+----------------------------
+
+The trim and power-down were read as built: the netlists of trim_dac, the bias cell with its
+EN devices and the pull-down, the trim and powerdown benches with their waveforms, the
+datasheet's mode sections and a clean-clone CI run, with extra runs on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 38
+     - The idle current at ff_hot, 125 C flows in the op-amps' own PMOS sources
+     - EN low, ff_hot, 125 C: 4.20 uA, each op-amp's output source 0.43 uA and its folding
+       sources 0.20 uA each, because the floating pbias diode's leakage is mirrored
+     - minor
+     - the datasheet names the source and the 1/t fall at 27 C
+     - the datasheet's power-down section; the powerdown_supply rows
+   * - 39
+     - CI grew from 2 to 18 minutes with the trim
+     - six 128-code sweeps of operating points with gmin stepping each, and two trim faults
+       rerunning a sweep at every corner
+     - serious for the work's pace
+     - the code is swept in one transient, 2 us a code, read at the end of its step, with
+       six operating points as a check; the tree fault is aimed at a sweep of the DAC alone;
+       func starts in steady state; the channel's benches solve with KLU
+     - the trim_sweep_check rows (at most 0.1 of a step); the trim_dac_monotonic row and its
+       fault; CI's wall time in the README
+   * - 40
+     - Nothing held cells/trim_dac.spice to its generator
+     - no test typed the netlist out again
+     - minor
+     - a test types it into a temporary file and compares
+     - tests/test_trim_dac_netlist.py
+
+Review of the plan's calibration and sustaining loop
+----------------------------------------------------
+
+The plan's calibration and sustaining loop were read against the specification and the
+channel as built, by hand calculation. Findings 43 to 45 concern the sustaining loop, which is
+not built yet, and enter this table with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 41
+     - Power-down during a calibration ends at 1111111 with done high
+     - with EN low CMP reads low, so every bit is kept
+     - serious
+     - trim_sar takes en through two flip-flops, ignores cal while en is low, and en falling
+       aborts the run, restores the code held before it and leaves done low
+     - trim_sar's testbench (cal with en low, en falling in settling, in the bits and at the
+       last bit), its rtl_failures and gate_failures rows
+   * - 42
+     - A calibration reads the resonator's ringing
+     - at Q = 10,000 OUT still carries 0.39 V peak after the run, 39 mV at the comparator
+     - serious
+     - trim_sar takes osc, ignores cal while it is high and aborts on its rise; the datasheet
+       asks for the drive off for 6 x 2Q/w0 before cal
+     - trim_sar's testbench (cal with osc high, osc rising in a run); the datasheet's
+       calibration section. The mixed-signal bench runs with the resonator at rest and osc
+       low, because the oscillator mode is not built yet (sustaining_loop in signoff/pending)
+

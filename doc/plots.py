@@ -22,6 +22,9 @@ RESONATOR = os.path.join(ROOT, "benches", "resonator.spice")
 TRIM_SUPPLY = 1.98
 TRIM_STEP_LIMIT_MV = 0.14
 TRIM_CODES = 128
+CAL_SAMPLE = 1
+CAL_FILTER_S = 16e-6          # the comparator's input filters, R C
+CAL_BITS = 7
 
 
 class PlotError(Exception):
@@ -374,7 +377,7 @@ def draw_trim(plt, run, out):
     steps.axhline(TRIM_STEP_LIMIT_MV, color="grey", linestyle=":", label=f"largest step, {TRIM_STEP_LIMIT_MV:g} mV")
     steps.axhline(0, color="grey", linewidth=1)
     transfer.set_ylabel("correction (mV)")
-    transfer.set_title(f"Trim transfer at the INA input, {TRIM_SUPPLY:g} V, extracted core with the DAC's schematic")
+    transfer.set_title(f"Trim transfer at the INA input, {TRIM_SUPPLY:g} V, extracted channel")
     transfer.legend(loc="upper left")
     steps.set_ylabel("step (mV)")
     steps.set_xlabel("code (1000000 = 64, no correction)")
@@ -382,6 +385,63 @@ def draw_trim(plt, run, out):
     steps.legend(loc="lower right")
     figure.tight_layout()
     save(plt, figure, os.path.join(out, "trim.png"), run)
+
+
+def read_cal_run(path):
+    """Time, V(OUT) - V(VMID), the code on the trim pins, CMP and CAL_EN of one calibration run."""
+    table = read_wrdata(path)
+
+    def real(name):
+        return np.real(vector(table, name, path))
+
+    time = real("time")
+    supply = real("v(vdd)")
+    code = np.zeros(len(time), dtype=int)
+    moving = np.zeros(len(time), dtype=bool)
+    for bit in range(CAL_BITS - 1, -1, -1):
+        pin = real(f"v(trim{bit})") / supply
+        code = 2 * code + (pin > 0.5)
+        moving |= (pin > 0.1) & (pin < 0.9)
+
+    # A code read while its pins are still on their edges is no code the logic set.
+    for index in np.flatnonzero(moving):
+        code[index] = code[index - 1] if index else code[index]
+    return time, real("vout"), code, real("v(cmp)"), real("v(cal_en)")
+
+
+def low_pass(time, signal, tau):
+    """A single pole on a non-uniform time grid, holding each sample over the step that follows it."""
+    filtered = np.empty_like(signal)
+    filtered[0] = signal[0]
+    for index in range(1, len(time)):
+        share = 1 - np.exp(-(time[index] - time[index - 1]) / tau)
+        filtered[index] = filtered[index - 1] + share * (signal[index - 1] - filtered[index - 1])
+    return filtered
+
+
+def draw_calibration(plt, run, out):
+    path = os.path.join(run, "spec", "cal", f"tt_sample_{CAL_SAMPLE}", "cal.dat")
+    time, vout, code, cmp, cal_en = read_cal_run(path)
+    filtered = low_pass(time, vout, CAL_FILTER_S)
+    busy = np.flatnonzero(cal_en > cal_en.max() / 2)
+    if len(busy) == 0:
+        raise PlotError(f"{path}: CAL_EN never rises")
+    shown = time >= time[busy[0]] - 20e-6
+    figure, (level, codes, logic) = plt.subplots(3, 1, sharex=True, figsize=(6.4, 4.8),
+                                                 gridspec_kw={"height_ratios": [2, 1.2, 1]})
+    level.plot(time[shown] * 1e6, filtered[shown] * 1e3, color="black")
+    level.axhline(0, color="grey", linewidth=1)
+    level.set_ylabel("filtered OUT - VMID (mV)")
+    level.set_title(f"Calibration at tt, mismatch sample {CAL_SAMPLE}, 1 MHz clock, extracted channel")
+    codes.step(time[shown] * 1e6, code[shown], where="post", color="tab:blue")
+    codes.set_ylabel("trim code")
+    logic.plot(time[shown] * 1e6, cmp[shown], color="tab:red", label="CMP")
+    logic.plot(time[shown] * 1e6, cal_en[shown], color="grey", linestyle="--", label="CAL_EN (busy)")
+    logic.set_ylabel("V")
+    logic.set_xlabel("time (us)")
+    logic.legend(loc="center right")
+    figure.tight_layout()
+    save(plt, figure, os.path.join(out, "calibration.png"), run)
 
 
 def main(argv):
@@ -404,6 +464,7 @@ def main(argv):
         lambda: draw_offset(plt, arguments.run, arguments.out),
         lambda: draw_resonance(plt, arguments.run, arguments.resonance, arguments.out, notes),
         lambda: draw_trim(plt, arguments.run, arguments.out),
+        lambda: draw_calibration(plt, arguments.run, arguments.out),
     ]
     for draw in drawings:
         error = None

@@ -24,6 +24,7 @@ MOS = {
     "MOUT2": ("IB2", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 40, 4, 4),
     "MOUT3": ("IB3", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 40, 4, 4),
     "MOUT4": ("IB4", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 20, 4, 2),
+    "MOUT5": ("IB5", "pbias", "VDD", "VDD", "pfet_01v8_lvt", 10, 4, 1),
     "MEN_inv_n":    ("EN_b", "EN", "VSS", "VSS", "nfet_01v8", 1, 0.5, 1),
     "MEN_inv_p":    ("EN_b", "EN", "VDD", "VDD", "pfet_01v8", 2, 0.5, 1),
     "MEN_buf_n":    ("EN_buf", "EN_b", "VSS", "VSS", "nfet_01v8", 1, 0.5, 1),
@@ -35,10 +36,10 @@ MOS = {
 }
 RES = {"RS": ("source", "VSS", "VSS", 1.41, 107)}  # plus, minus, body, w, l
 
-PORTS = ("VDD", "VSS", "EN", "IB0", "IB1", "IB2", "IB3", "IB4")
+PORTS = ("VDD", "VSS", "EN", "IB0", "IB1", "IB2", "IB3", "IB4", "IB5")
 PROBED = ("source", "nbias", "pbias", "kick")   # inner nets that the benches read, labelled too
 TRUNKS = ["VSS", "source", "nbias", "kick", "pbias", "EN_b", "EN_buf", "kick_top", "EN", "VDD",
-          "IB0", "IB1", "IB2", "IB3", "IB4"]
+          "IB0", "IB1", "IB2", "IB3", "IB4", "IB5"]
 
 # MIRROR ROW
 # Pairs of 10/4 units that share a drain, so neighbouring pairs share a VDD stripe and the
@@ -50,14 +51,16 @@ RESISTOR_CLEARANCE = 1.0   # implants of RS to the tap strips either side
 
 def pmos_row():
     units = [name for name in PAIRS for _ in range(2)]
-    mirrored = {name for name, entry in MOS.items() if entry[1] == "pbias" and entry[4].startswith("pfet")}
+    mirrored = {name for name, entry in MOS.items()
+                if entry[1] == "pbias" and entry[4].startswith("pfet") and name not in switch_row()}
     assert set(units) == mirrored and all(units.count(name) == MOS[name][7] for name in mirrored)
     return [("dummy", "VDD")] + units + [("dummy", "VDD")]
 
 
 def switch_row():
-    """The start-up pull-up and the PMOS of the power-down, which share no net with the mirror."""
-    return ["MPK", "MEN_kick_top", "MEN_pbias", "MEN_buf_p", "MEN_inv_p"]
+    """The start-up pull-up and the PMOS of the power-down, which share no net with the mirror,
+    and the comparator's single unit, which needs no matching and would break the row's pairs."""
+    return ["MPK", "MEN_kick_top", "MEN_pbias", "MEN_buf_p", "MEN_inv_p", "MOUT5"]
 
 
 def nmos_row():

@@ -18,11 +18,13 @@ CAPM = (89, 44)
 # The op-amps and the bias sit in one row over the routing channel and the passive leaves in
 # one row under it. A0 is over the feedback network and the DAC, so IIN stays short. A1 is
 # mirrored, so that A1 and A2 mirror about the axis between them with their inputs nearest it,
-# and the resistor array is centred under that axis. Instances of the op-amp are named A0 to
-# A4, the others by their cell.
-TOP_ROW = [("A0", "opamp"), ("bias", "bias"), ("A4", "opamp"), ("A1", "opamp"), ("A2", "opamp"), ("A3", "opamp")]
+# and the resistor array is centred under that axis. The comparator sits at the far end of the
+# top row, away from IIN. Instances of the op-amp are named A0 to A4, the others by their cell.
+TOP_ROW = [("A0", "opamp"), ("bias", "bias"), ("A4", "opamp"), ("A1", "opamp"), ("A2", "opamp"), ("A3", "opamp"),
+           ("cal_cmp", "cal_cmp")]
 BOTTOM_ROW = ["pulldown", "tia_fb", "trim_dac", "ina_res", "vmid_div"]
 MIRRORED = {"A1", "trim_dac"}   # the DAC's OUT end faces the feedback network
+FLIPPED = {"cal_cmp"}           # drawn with its pins on top, like the bottom row's leaves
 AXIS = ("A1", "A2")
 CENTRED = "ina_res"
 GAP = 2.5                   # between the leaves of a row
@@ -47,9 +49,9 @@ STRAPS = {
     "TIA_OUT": [("A0", "OUT"), ("tia_fb", "OUT"), ("A1", "INP"), ("pulldown", "TIA_OUT")],
     "REF": [("A2", "INP")],
     "VMID": [("A0", "INP"), ("A4", "INN"), ("A4", "OUT"), ("ina_res", "VR"), ("trim_dac", "MID"),
-             ("pulldown", "VMID")],
+             ("pulldown", "VMID"), ("cal_cmp", "REF")],
     "MID": [("A4", "INP"), ("vmid_div", "MID")],
-    "OUT": [("A3", "OUT"), ("ina_res", "OUT"), ("pulldown", "OUT")],
+    "OUT": [("A3", "OUT"), ("ina_res", "OUT"), ("pulldown", "OUT"), ("cal_cmp", "IN")],
     "G1": [("A1", "INN"), ("ina_res", "G1")],
     "O1": [("A1", "OUT"), ("ina_res", "O1")],
     "G2": [("A2", "INN"), ("ina_res", "G2")],
@@ -61,6 +63,7 @@ STRAPS = {
     "IB2": [("A2", "IB"), ("bias", "IB2")],
     "IB3": [("A3", "IB"), ("bias", "IB3")],
     "IB4": [("A4", "IB"), ("bias", "IB4")],
+    "IB5": [("cal_cmp", "IB"), ("bias", "IB5")],
     "EN": [("bias", "EN"), ("vmid_div", "EN"), ("trim_dac", "EN"), ("pulldown", "EN")],
     "TRIM6": [("trim_dac", "T6")],
     "TRIM5": [("trim_dac", "T5")],
@@ -69,18 +72,21 @@ STRAPS = {
     "TRIM2": [("trim_dac", "T2")],
     "TRIM1": [("trim_dac", "T1")],
     "TRIM0": [("trim_dac", "T0")],
+    "CAL_EN": [("cal_cmp", "EN")],
+    "CMP": [("cal_cmp", "CMP")],
 }
 SUPPLIES = {
-    "VDD": ["A0", "A4", "A1", "A2", "A3", "pulldown", "trim_dac", "vmid_div", "bias"],
-    "VSS": ["A0", "A4", "A1", "A2", "A3", "pulldown", "tia_fb", "trim_dac", "vmid_div", "ina_res", "bias"],
+    "VDD": ["A0", "A4", "A1", "A2", "A3", "pulldown", "trim_dac", "vmid_div", "bias", "cal_cmp"],
+    "VSS": ["A0", "A4", "A1", "A2", "A3", "pulldown", "tia_fb", "trim_dac", "vmid_div", "ina_res", "bias", "cal_cmp"],
 }
-PORTS = ["IIN", "REF", "OUT", "VMID", "EN"] + [f"TRIM{bit}" for bit in range(6, -1, -1)]
+PORTS = ["IIN", "REF", "OUT", "VMID", "EN"] + [f"TRIM{bit}" for bit in range(6, -1, -1)] + ["CAL_EN", "CMP"]
 
 # CHANNEL TRACKS, TOP TO BOTTOM
 # Each supply has a track at each side of the channel for the row beside it, and both reach
 # the rings. IIN runs between two VSS shields, away from OUT, TIA_OUT and the digital pins.
 # A dash is a spare track: one each side of the INA pair and of IIN keeps their neighbours off.
-TRACKS = ["VSS", "VDD", "IB0", "IB4", "IB1", "IB2", "IB3", "-", "REF", "TIA_OUT", "-", "MID", "G1", "O1",
+TRACKS = ["VSS", "VDD", "CMP", "CAL_EN", "-", "IB0", "IB4", "IB1", "IB2", "IB3", "IB5", "-", "REF", "TIA_OUT", "-",
+          "MID", "G1", "O1",
           "G2", "O2", "N", "P", "VMID", "OUT", "shield", "-", "IIN", "-", "shield", "EN",
           "TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VDD", "VSS"]
 TRACK_WIDTH = 0.5
@@ -117,10 +123,11 @@ class Top:
         box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.cell.shapes(self.layer(pair)).insert(box)
 
-    def place(self, name, leaf, x, y, mirrored=False):
-        """Place a leaf with the lower left corner of its bounding box at x, y."""
+    def place(self, name, leaf, x, y, mirrored=False, flipped=False):
+        """Place a leaf with the lower left corner of its bounding box at x, y, mirrored left to
+        right or flipped top to bottom."""
         box = self.leaves[leaf].dbbox()
-        turn = db.DTrans(db.DTrans.M90) if mirrored else db.DTrans()
+        turn = db.DTrans(db.DTrans.M90 if mirrored else db.DTrans.M0 if flipped else db.DTrans.R0)
         box = box.transformed(turn)
         move = db.DTrans(db.DVector(snap(x - box.left), snap(y - box.bottom))) * turn
         self.cell.insert(db.DCellInstArray(self.leaves[leaf].cell_index(), move))
@@ -202,7 +209,7 @@ def main(path=GDS):
     for leaf, x in zip(BOTTOM_ROW, bottom_x):
         top.place(leaf, leaf, x, channel_bottom - CLEARANCE - heights[leaf], leaf in MIRRORED)
     for (name, cell), x in zip(TOP_ROW, top_x):
-        top.place(name, cell, x, top_y, name in MIRRORED)
+        top.place(name, cell, x, top_y, name in MIRRORED, name in FLIPPED)
 
     right = max(max(x + widths[cell] for cell, x in zip(cells, xs))
                 for cells, xs in ((BOTTOM_ROW, bottom_x), (top_cells, top_x))) + EDGE

@@ -10,6 +10,8 @@ LEF = os.path.join(ROOT, "build", "lef", "channel.lef")
 METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
 LABELS = {(71, 5): "met4", (72, 5): "met5"}
 SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = {"IIN": "INPUT", "REF": "INPUT", "EN": "INPUT", "CAL_EN": "INPUT", "OUT": "OUTPUT", "VMID": "OUTPUT",
+              "CMP": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT", **{f"TRIM{bit}": "INPUT" for bit in range(7)}}
 ACCESS = 6.0        # depth of the signal pins from the left edge
 
 
@@ -67,7 +69,9 @@ def abstract(gds=GDS):
              f"  SIZE {box.width() * dbu:.3f} BY {box.height() * dbu:.3f} ;", "  SYMMETRY X Y ;"]
     for net in sorted(pins, key=lambda name: (name in SUPPLIES, name)):
         use = {"VDD": "POWER", "VSS": "GROUND"}.get(net, "SIGNAL")
-        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+        if net not in DIRECTIONS:
+            raise SystemExit(f"{gds}: pin {net} has no direction")
+        lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS[net]} ;", f"    USE {use} ;", "    PORT"]
         for metal, region in pins[net]:
             lines.append(f"      LAYER {metal} ;")
             lines += [f"        RECT {r.left:.3f} {r.bottom:.3f} {r.right:.3f} {r.top:.3f} ;" for r in rects(region, dbu)]

@@ -13,7 +13,7 @@ PINS = {
     "IIN": [("opamp", "INN"), ("tia_fb", "IN"), ("trim_dac", "OUT")],
     "TIA_OUT": [("opamp", "OUT"), ("opamp", "INP"), ("tia_fb", "OUT"), ("pulldown", "TIA_OUT")],
     "REF": [("opamp", "INP")],
-    "OUT": [("opamp", "OUT"), ("ina_res", "OUT"), ("pulldown", "OUT")],
+    "OUT": [("opamp", "OUT"), ("ina_res", "OUT"), ("pulldown", "OUT"), ("cal_cmp", "IN")],
 }
 
 

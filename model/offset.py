@@ -27,7 +27,7 @@ def deck(cells=BIAS_CELLS):
              "vsup vdd 0 {vdd}", "vmid mid 0 {vdd/2}", "ven en_drv 0 {vdd}", "ren en_drv en 1k"]
     probes = []
     for cell in range(cells):
-        lines.append(f"xbias{cell} vdd 0 en ib{cell}_0 ib{cell}_1 ib{cell}_2 ib{cell}_3 0 bias")
+        lines.append(f"xbias{cell} vdd 0 en ib{cell}_0 ib{cell}_1 ib{cell}_2 ib{cell}_3 0 0 bias")
         for output in range(4):
             name = f"{cell}_{output}"
             lines += [f"xamp{name} vdd 0 mid out{name} out{name} ib{name} opamp",

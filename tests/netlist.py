@@ -3,7 +3,7 @@ import os
 import re
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAVES = {"opamp", "bias", "tia_fb", "ina_res", "vmid_div", "trim_dac", "pulldown"}
+LEAVES = {"opamp", "bias", "tia_fb", "ina_res", "vmid_div", "trim_dac", "pulldown", "cal_cmp"}
 
 
 def subcircuits(text):

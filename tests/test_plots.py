@@ -304,3 +304,37 @@ def test_run_folder_missing_or_twice_fails(tmp_path):
     (tmp_path / "tt_codes_128.0_temp_125.0_vdd_1.98").mkdir()
     with pytest.raises(plots.PlotError):
         plots.run_folder(str(tmp_path), "tt", codes=128, temp=125, vdd=1.98)
+
+
+# CALIBRATION
+
+def cal_table(path, pins):
+    names = ["time", "vout", "v(cmp)", "v(cal_en)", "v(vdd)"] + [f"v(trim{bit})" for bit in range(6, -1, -1)]
+    rows = [[index * 1e-6, 1e-3, 0.0, 1.8, 1.8] + list(levels) for index, levels in enumerate(pins)]
+    write_table(path, names, rows)
+
+
+def test_calibration_code_read_from_its_pins_msb_first(tmp_path):
+    high, low, edge = 1.8, 0.0, 0.9
+    cal_table(tmp_path / "cal.dat", [[high] + [low] * 6,
+                                     [edge, edge] + [low] * 5,
+                                     [low, high] + [low] * 4 + [high]])
+    _, vout, code, _, _ = plots.read_cal_run(str(tmp_path / "cal.dat"))
+    assert list(code) == [64, 64, 33]
+    assert vout[0] == pytest.approx(1e-3)
+
+
+def test_calibration_run_without_its_pins_fails(tmp_path):
+    write_table(tmp_path / "cal.dat", ["time", "vout"], [[0.0, 0.0], [1e-6, 0.0]])
+    with pytest.raises(plots.PlotError):
+        plots.read_cal_run(str(tmp_path / "cal.dat"))
+
+
+def test_low_pass_settles_with_its_time_constant():
+    time = np.linspace(0.0, 64e-6, 6401)
+    filtered = plots.low_pass(time, np.ones_like(time), 16e-6)
+    assert filtered[0] == 1.0
+    step = np.concatenate([[0.0], np.ones(len(time) - 1)])
+    filtered = plots.low_pass(time, step, 16e-6)
+    assert filtered[1600] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert filtered[-1] == pytest.approx(1 - math.exp(-4), abs=2e-3)

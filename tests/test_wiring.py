@@ -38,7 +38,7 @@ def write(tmp_path, name, text):
 
 def leaves(tmp_path):
     found = wiring.capacitors(write(tmp_path, "leaf.spice", LEAF))
-    return {leaf: found for leaf in ("opamp", "tia_fb", "trim_dac", "pulldown", "ina_res")}
+    return {leaf: found for leaf in ("opamp", "tia_fb", "trim_dac", "pulldown", "ina_res", "cal_cmp")}
 
 
 def test_a_net_counts_every_capacitor_on_it_once_and_no_self_loop(tmp_path):
@@ -53,7 +53,7 @@ def test_leaves_own_share_is_taken_off(tmp_path):
     assert found["IIN"] == pytest.approx(32 - 3 * 4)
     assert found["TIA_OUT"] == pytest.approx(50 - 4 * 4)
     assert found["REF"] == pytest.approx(38 - 4)
-    assert found["OUT"] == pytest.approx(102 - 3 * 4)
+    assert found["OUT"] == pytest.approx(102 - 4 * 4)
 
 
 @pytest.mark.parametrize("tia, ref", [(50, 38), (30, 58)])

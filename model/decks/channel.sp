@@ -10,6 +10,8 @@ vdrvb drvbs drvref 0
 itest 0 iin dc 0 ac 1
 
 .control
+* KLU solves the channel in about half the time
+option klu
 op
 source $ROOT/benches/guards.ngs
 

@@ -5,7 +5,7 @@ model block: op-amp open-loop AC and input noise, biased from the bias cell
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-xbias vdd 0 en ib0 ib1 ib2 0 ib4 bias
+xbias vdd 0 en ib0 ib1 ib2 0 ib4 0 bias
 ven en_drv 0 {vdd}
 ren en_drv en 1k    $ EN high from a driver with 1 kohm of output resistance
 

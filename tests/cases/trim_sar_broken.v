@@ -1,0 +1,3 @@
+module trim_sar (input clk);
+  wire missing_semicolon
+endmodule

@@ -13,8 +13,19 @@ bandwidth into 10 pF, from 1.62 V to 1.98 V and from -40 C to 125 C.
                                                   ├─ INA: A1, A2 (x5), A3 (x2) ──► OUT, 10 pF
  REF (antiphase drive via Cref, biased from VMID) ► INP ┘        ▲ VR
  VMID buffer: divider, A4 ───────────────────────────────────────┴──► VMID pin
- bias: beta multiplier, start-up ── IB0..IB4 ──► A0 .. A4
+ bias: beta multiplier, start-up ── IB0..IB5 ──► A0 .. A4, cal_cmp
+ OUT, VMID ── 16 us filters ── cal_cmp ──► CMP ──► trim_sar ──► TRIM6..0, busy ──► CAL_EN
 ```
+
+## Quick start
+
+```
+make typical    # build every layout, extraction and the logic, then run the main benches at tt
+make test       # the tests of the project's own code
+```
+
+Both install the Python packages they import on their first run. Everything else is under
+Running it below.
 
 OUT - VMID = 10 (V(REF) - V(TIA_OUT)), which is +100 kohm times the current into IIN.
 VMID is one signal ground. The same buffer sets the TIA's non-inverting input, biases REF,
@@ -44,14 +55,37 @@ build/lef), which are built from source and never committed.
 | VMID | output | VDD/2 +- 2% | 2 uA AC load at most | met4, left edge |
 | EN | input, CMOS | VSS or VDD | high: on; low: every current off, OUT, VMID and TIA_OUT at VSS | met4, left edge |
 | TRIM6 .. TRIM0 | input, CMOS | VSS or VDD | offset-binary trim code, 1000000 is no correction | met4, left edge |
+| CAL_EN | input, CMOS | VSS or VDD | high: comparator on, for a calibration; trim_sar's busy drives it | met4, left edge |
+| CMP | output, CMOS | VSS or VDD | high when the filtered OUT is above the filtered VMID; low with CAL_EN or EN low | met4, left edge |
 
 The signal pins are the first 6 um of their routing tracks at the left edge, 0.5 um wide,
-from the top: REF, VMID, OUT, IIN (between two VSS shields), EN, TRIM6 .. TRIM0. The LEF gives
-each pin there and obstructs everything else below met5.
+from the top: REF, VMID, OUT, IIN (between two VSS shields), EN, TRIM6 .. TRIM0, CAL_EN, CMP.
+The LEF gives each pin there with its direction and obstructs everything else below met5.
 
-EN and TRIM are gates with no DC current; below 0.3 VDD reads low and above 0.7 VDD high.
-Every bench ties EN high and the code to 1000000 through a 1 kohm driver
+EN, TRIM and CAL_EN are gates with no DC current; below 0.3 VDD reads low and above 0.7 VDD
+high. Every bench ties EN high, CAL_EN low and the code to 1000000 through a 1 kohm driver
 (benches/mode_pins.spice) unless it tests a mode.
+
+The calibration logic, trim_sar, is a block of its own beside the channel (rtl/trim_sar.sv,
+hardened on sky130_fd_sc_hd by the kit's OpenROAD flow, flow/trim_sar.sh). It takes the
+channel's CMP and drives TRIM6..TRIM0 and CAL_EN:
+
+| port | direction | note |
+|---|---|---|
+| clk | input | 1 MHz in use; timed at 10 MHz |
+| rst_n | input | low: trim = trim_load, busy and done low |
+| en | input | the channel's EN; low aborts a run |
+| osc | input | oscillator mode; high aborts a run, and cal is ignored while it is high |
+| cal | input | a rising edge with en high and osc low starts a run |
+| cmp | input | the channel's CMP |
+| trim_load[6:0] | input | the code loaded at reset, from the chip's TRIM pins |
+| trim[6:0] | output | to TRIM6..TRIM0 |
+| busy | output | to CAL_EN |
+| done | output | high after a finished run, until reset or the next run |
+
+A run sets 1000000, waits 192 clock cycles, then for each bit from TRIM6 down sets it, waits
+96 cycles and keeps it if CMP is low. At 1 MHz a run takes 864 us. en, osc, cal and cmp each
+pass two flip-flops. An aborted run restores the code held before it and leaves done low.
 
 ## Results
 
@@ -196,22 +230,25 @@ lowest input and mismatch at the extremes are run outside CI and recorded in doc
 
 ## Running it
 
-`make typical` builds every layout, the channel's LEF and the extractions, then runs the channel's main
+`make typical` builds every layout, the channel's LEF, the extractions and the compiled logic, then runs the channel's main
 benches at the typical corner and prints their figures. `make test` runs the tests of the
-project's own code. Both install what they import (numpy and pytest for Python 3, klayout
+project's own code, trim_sar's testbench on the RTL among them. Both install what they import (numpy and pytest for Python 3, klayout
 for $PYTHON_EXE) on their first run. `make signoff` runs every configuration in signoff/, as
 CI does. `make crossings`, `make overload` and `make mismatch` are the longer runs outside
 CI, and `make plots` redraws the layout PNGs. `make crossings` also runs the power-down and
 the block benches of vmid_div, pulldown and trim_dac, `make trim_dac` records the trim tree's
-series resistance at ss_cold, and `make mismatch` runs the trim under mismatch at ss_cold and
-ff_hot. `make thd` and `make resonance` run the datasheet's benches on the extracted core,
+series resistance at ss_cold, and `make mismatch` runs the trim and the calibration under mismatch at ss_cold and
+ff_hot. `make logic_bench` runs trim_sar's testbench on the RTL and on the flow's synthesis,
+and `make flow` runs the OpenROAD flow and prints its slack, violations and area. `make thd` and `make resonance` run the datasheet's benches on the extracted core,
 which no row uses, and `make swing` the output swing on the schematic. `make datasheet` then draws the datasheet's plots from the last whole
 run of signoff/channel.toml and from those runs (doc/plots.py, with matplotlib).
 
 The benches are plain ngspice decks in benches/, around the cells in cells/. Each one
 writes its vectors, and benches/measure.py turns them into figures with the modules beside it
-(reading.py, small_signal.py, large_signal.py, block_benches.py, modes.py). The trim search
-is a command bench, benches/trim.py, which runs its own deck through signoff's netlist.
+(reading.py, small_signal.py, large_signal.py, block_benches.py, modes.py, calibration.py). The trim search
+is a command bench, benches/trim.py, which runs its own deck through signoff's netlist. The
+calibration bench (benches/cal.sp) runs trim_sar, compiled by Icarus (`make logic`), inside
+ngspice through d_cosim against the transistor channel.
 cells/trim_dac.spice is typed out by cells/trim_dac.py. Every bench prints the
 reference current, V(VMID) - VDD/2 and V(TIA_OUT) - V(VMID) beside its figures and voids
 its run when the current is below 1 uA or either voltage is off by more than 50 mV. The
@@ -225,6 +262,8 @@ layouts are klayout.db scripts in layout/, one for each drawn cell, writing buil
   PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
   signoff/pending.
 - ngspice 45, Magic, netgen and KLayout, and the SKY130 kit (sky130A under PDK_ROOT).
+- Icarus Verilog 13, and OpenROAD with its flow scripts (ORFS under FLOW_HOME, platform
+  sky130hd) for trim_sar.
 - Python 3 with numpy and pytest (matplotlib for the plots), and $PYTHON_EXE (default
   /opt/eda/bin/python3) with the klayout module for the layout scripts.
 

@@ -253,6 +253,58 @@ trimmed drift of 0.96 and 2.48 uV/C.
 
 ![Trim transfer and steps at 1.98 V](trim.png)
 
+## Calibration
+
+The channel finds its own trim code at power-up. A comparator leaf inside the channel
+(cal_cmp) reads OUT against VMID, each through its own RC filter of about 15 us, and a small
+digital block beside the channel (trim_sar, on sky130_fd_sc_hd) runs the seven successive
+approximations on its output CMP and drives TRIM6..TRIM0. trim_sar's busy drives CAL_EN,
+which turns the comparator on for the run only.
+
+A run goes as follows:
+
+- cal rises with EN high and OSC low, and busy rises, so CAL_EN turns the comparator on.
+- The code is set to 1000000 and the logic waits 192 clock cycles, long enough for the
+  comparator's filters to settle and for the channel to leave its wake-up.
+- For each bit from TRIM6 down, the bit is set and the logic waits 96 cycles. The bit is kept
+  if CMP is low (OUT below VMID) at the end of the wait.
+- busy falls, done rises, and the code holds until reset or the next run.
+
+At 1 MHz a run takes 864 us. EN falling or OSC rising during a run aborts it and restores the
+code held before it, with done left low. The resonator must be quiet when cal rises, because a
+ringing resonator puts its signal on the comparator's input: the drive must stay off (at VMID)
+for 6 x 2Q/w0 before cal, 190 ms at Q = 10,000.
+
+$CAL_TABLE
+
+![A calibration run: OUT - VMID through a 16 us low-pass, the code, CMP and CAL_EN](calibration.png)
+
+The plot is drawn from sample 1 of the cal bench. The filtered trace is computed from
+V(OUT) - V(VMID) with a single 16 us pole, as the comparator's filters see it.
+
+### The comparator
+
+cal_cmp is continuous-time: a preamplifier (an nfet_01v8 pair of 200/5 um, common centroid,
+with res_high_po loads), a second stage with a PMOS mirror load, a gain stage, and a NOR with
+EN_b at the output, so CMP sits at VSS whenever CAL_EN is low. Its bias is IB5, one unit of the
+bias cell's mirror (2.5 uA at tt), so with EN low the whole cell is off. Each input filter is
+0.97 Mohm of res_high_po and an nfet gate capacitor of about 15 pF; it loads OUT and VMID with no
+DC current and 60 to 70 fF at 1 MHz.
+
+$CMP_TABLE
+
+### The logic
+
+trim_sar is synthesisable SystemVerilog (rtl/trim_sar.sv), 37 flip-flops. Its testbench
+(benches/trim_sar_tb.sv) runs 1049 checks against a model comparator: every one of the 128
+codes as the answer, offsets beyond both ends of the range, reset with no unknown output, cal
+during a run, cal with en low or osc high, en falling and osc rising in every part of a run,
+and the run's length. It runs on the RTL, on the flow's synthesis with the kit's cell models
+and on the routed netlist. The stock OpenROAD flow (flow/trim_sar.sh) hardens it at a 10 MHz
+clock, ten times the clock in use, with the slow and fast corners and a 5% derate.
+
+$LOGIC_TABLE
+
 ## Power-down
 
 EN low stops every current of the channel: the beta multiplier's devices are held off and its
@@ -271,10 +323,15 @@ core, the powerdown bench of the whole run):
 | ss_cold | 0.071 uA | 0.076 uA | 0.215 uA |
 | ff_hot | 0.072 uA | 0.089 uA | 4.20 uA |
 
-At 125 C the figure is the leakage of the devices held off, which rises with temperature and
-is largest with ff devices; the bench reads only the total. At and below 27 C the current
-still falls slowly at the end of the EN-low part, because each op-amp's PMOS gates drift up on
-their own diodes' subthreshold current, so those figures are upper bounds.
+Most of the idle current at 125 C flows in the op-amps' own PMOS current sources. With IB
+gone, each op-amp's pbias diode floats, and its mirrors multiply the diode's leakage: at
+ff_hot and 125 C each output source (88/2.5) carries about 0.43 uA and each folding source
+about 0.20 uA, of the 4.2 uA in all. These device currents come from the design review
+(Review of the modes as built, finding 38), an operating point with EN low on the extracted
+core; our own bench reads only the total. The same floating node
+makes the current fall as 1/t at 27 C (tt: 68 nA at 0.2 ms, 25 nA at 0.5 ms, 13 nA at 1 ms with
+EN low), so the figures at and below 27 C are upper bounds. A switch holding each op-amp's
+pbias at VDD would remove this current if a tighter power-down were wanted.
 
 Wake-up, from EN rising through VDD/2 to OUT - VMID staying within 1% of its settled amplitude,
 with a 4 uA peak, 100 kHz current into IIN from a 1 Mohm, 2 pF source:

@@ -321,6 +321,22 @@ of the whole channel.
   leaves: the VMID filter's sixteen 1.8 pF plates, or the bias cell's single 127 um mirror row,
   which leaves 105 um of the op-amp row empty above it. The goal stays listed in
   signoff/pending.
+- **With the comparator:** cal_cmp was first drawn as one column, 105.3 um x 286.1 um, and at the
+  end of the top row it made the channel 643.6 um x 477.7 um, 0.307 mm^2. Redrawn in two
+  columns, 180.8 um x 146.5 um, it leaves the channel 719.1 um x 341.1 um, 0.245 mm^2. In the
+  bottom row it would have set 0.259 mm^2.
+
+### Magic's DRC of the whole channel crashes now and then
+- **Failed:** with the comparator placed, `signoff run signoff/channel_drawn.toml` ended its
+  DRC with "magic exited with -11" in 3 of 5 runs.
+- **Cause:** a segmentation fault in Magic 8.3.629 itself, in DBSrPaintArea under
+  DRCBasicCheck (from a core dump of a plain run of signoff's own script). It comes and goes
+  with the size of the environment and with address randomisation: the same GDS passed under
+  gdb, with `env -i`, with `setarch -R` and with a 64 MB stack, and crashed in 2 of 8 plain
+  runs. Every run that finished found no error. Each half of the channel passed on its own.
+- **Outcome:** a 'tool:' row in signoff/pending covers the DRC of channel_drawn. The leaves'
+  own configurations run Magic's full rules on every leaf, and the KLayout deck passes on the
+  whole channel.
 
 ### CI over its half hour with every leaf extracted
 - **Failed:** CI took 40 min 27 s on a clean clone (2026-12-25), 37 min of it in
@@ -331,10 +347,30 @@ of the whole channel.
   merged extraction carries 3,700 coupling capacitors among its tree and string nodes, and every
   bench of the channel carries the DAC. The trim sweeps (2,830 s), func (2,710 s), cmrr,
   loops and powerdown (about 850 s each) take most of it.
-- **Tried:** the DAC's coupling capacitors lumped to VSS at both ends cut the func bench at tt
-  from 22 min to 17 min on one core, too little to matter, and was not kept.
-- **Outcome:** open. The plan's repair of the trim sweeps (the code swept in one transient, and
-  the trim faults aimed at a short bench) is the next step.
+- **Tried first:** the DAC's coupling capacitors lumped to VSS at both ends cut the func bench at
+  tt from 22 min to 17 min on one core, too little to matter, and was not kept.
+- **Fix:** three changes that leave every figure where it was.
+  - The transfer is swept in one transient, each code held 2 us and read 0.1 us before the
+    next step, with six operating points kept as a check (the trim_sweep_check rows). The
+    search, the end codes and the sweep are now separate kinds of run, so no run does work that
+    no row reads. A sweep run costs 90 s to 110 s of CPU, against 200 s to 430 s.
+  - func starts the resonator in its steady state: the drive starts at its peak, and a current
+    source carries the motional branch's 4 uA through the operating point and steps off in
+    1 ns. 300 us then serve where 1 ms was needed to ring up; Zt at tt moved by 1e-6 relative.
+  - The channel's benches solve with KLU (the noise bench excepted), which halved a transient
+    and an AC run with results equal to the last digit.
+  - The tree fault is aimed at a sweep of the DAC alone (trim_dac_monotonic), which takes
+    15 s a run instead of a channel sweep at every corner.
+- **Outcome:** the channel's spec check fell to about 4,900 s of CPU with the calibration bench
+  added. CI's wall time is in the README.
+
+### A swept code held 1 us did not settle
+- **Failed:** with each code held 1 us, the sweep at 1.62 V and 125 C disagreed with the
+  operating points by 0.73 of a step, and the transfer read a step of -0.0095 mV.
+- **Cause:** after a change of several bits the output settles with a tail of about 1 us,
+  longest at codes 0111111 to 1100000.
+- **Fix:** 2 us a code. The check then reads 0.004 of a step at 1.62 V and 125 C, and 0.003 to
+  0.01 at 1.98 V.
 
 ### Trim faults that patched the netlist alone
 - **Failed:** the two planted faults of the trim changed cells/trim_dac.py only. With the DAC
@@ -391,3 +427,44 @@ of the whole channel.
 - **Fix:** the guard reads @m.xdut.xbias.xmout0.msky130_fd_pr__pfet_01v8_lvt[id] as it is.
   The guards have since moved to the bias cell's labelled net (benches/reference.spice), so that
   the drawn bias can be simulated extracted.
+
+## Calibration
+
+### The mixed-signal run reported time reversals
+- **Failed:** the calibration bench's ngspice log held "Error: time reversal ... in Icarus Shim
+  VPI" at the start of the run and at four of the seven decisions, which voids a run.
+- **Cause:** d_cosim runs the logic up to the end of each accepted step. When an output changed
+  inside the step, d_cosim shortened the step to the output's time, and where ngspice then cut
+  the step further, Icarus had already passed that time and could not go back.
+- **Tried:** a 10 ns output delay (6 reversals in 400 us), a 100 ns maximum step (1 reversal,
+  2.6 times slower), Gear integration (2 reversals), and the clock as an analog pulse through a
+  bridge (no reversal, 5 times slower).
+- **Fix:** the logic's outputs follow the clock edge by 1 us and the maximum step is 1 us, so
+  an output never falls inside a step. Against the 96 us wait a bit, 1 us is immaterial.
+
+### The trim residual at 1.62 V over its limit with the comparator in the draw
+- **Failed:** trim_residual_vdd_low, a channel trimmed at tt, 27 C and 1.8 V and run at
+  1.62 V, read 0.605 mV against 0.6 mV (|mean| + 3 sigma of 30 samples).
+- **Cause:** the row sat at its edge by design. The correction is a fixed fraction of VDD, so
+  the 10% supply step moves a correction of up to 5 mV by 0.5 mV at 3 sigma, and the sign
+  search leaves the residual's mean at -0.066 mV, half a step below zero. With the comparator's
+  devices and the bias cell's IB5 device added, the fixed-seed draw changed for every sample
+  (sample 1's code went from 79 to 54), and the row moved from 0.594 mV to 0.605 mV.
+- **Outcome:** open, listed in signoff/pending. A supply-independent correction (the string
+  across a reference instead of VDD) would remove the term; a chip that calibrates at its own
+  supply, as the channel now does at power-up, never sees it.
+
+### trim_sar's load of trim_load did not map
+- **Failed:** with the trim register loading trim_load in its reset branch, the flow's synthesis
+  stopped with seven problems in check -assert.
+- **Cause:** sky130_fd_sc_hd has no flip-flop with an asynchronous load.
+- **Fix:** each trim bit is a flip-flop with an asynchronous set and clear, driven from
+  trim_load while rst_n is low, which maps to dfbbp. The yosys-slang reader refused that form
+  ("multiple asynchronous loads unsupported"), so the flow keeps ORFS's default Verilog reader.
+
+### The logic's configuration could not be of kind analog
+- **Failed:** under kind analog, signoff asked for a cell for the logic bench, and with a
+  trial schematic refused the command because it never read $SIGNOFF_NETLIST.
+- **Fix:** signoff/trim_sar.toml is of kind models with no Liberty, whose command benches are
+  taken as printed. Its rows hold the testbench's failures, the flow's slack at both corners,
+  its DRC and antenna counts and the area.
