@@ -15,10 +15,16 @@ vib_off ib_off_src ib_off 0
 xmib_none ib_none vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COMPARATOR ON
+* bservo closes a loop for the first operating point alone: IN falls 1 mV for each volt that
+* CMP stands above mid-supply, so one point finds the trip point and the current there, where
+* the output NOR draws the most. A DC sweep took gmin stepping at every point. For every
+* analysis after it, servo is 0 and IN follows vin.
+.param servo=1
 vcell vcell 0 {vdd}
 ven en 0 {vdd}
 vref ref 0 dc {vdd/2} ac 0
-vin in 0 dc {vdd/2 + step_from} ac 1 pulse({vdd/2 + step_from} {vdd/2 + step_to} 10u 10n 10n 1 2)
+vin in_drive 0 dc {vdd/2 + step_from} ac 1 pulse({vdd/2 + step_from} {vdd/2 + step_to} 10u 10n 10n 1 2)
+bservo in in_drive v = {servo} * (v(ref) - v(in_drive) - 1m * (v(cmp) - v(half)))
 xdut vcell 0 en in ref cmp ib cal_cmp
 ccmp cmp 0 10f
 
@@ -34,44 +40,31 @@ ccmp_none cmp_none 0 10f
 
 .control
 op
-let value = v(vdd) / 2 - 5m
-set sweep_low = "$&value"
-let value = v(vdd) / 2 + 5m
-set sweep_high = "$&value"
 let value = v(vdd) - 0.1
 set range_high = "$&value"
 
-* TRIP POINT AND CURRENT NEAR IT
-* A coarse sweep finds the trip point and a fine one 1 uV a step reads it. Each point of a sweep
-* starts with gmin stepping in this cell, so the fine sweep is kept short.
-dc vin $sweep_low $sweep_high 50u
-meas dc trip_coarse when v(cmp)=v(half) cross=1
-let idd_on_ua = vecmax(-i(vcell) + i(vib)) * 1e6
-print idd_on_ua
-let value = trip_coarse - 60u
-set fine_low = "$&value"
-let value = trip_coarse + 60u
-set fine_high = "$&value"
-dc vin $fine_low $fine_high 1u
-meas dc trip_at when v(cmp)=v(half) cross=1
-let trip_mv = (trip_at - v(half)[0]) * 1e3
-print trip_mv
-let value = trip_at
+* TRIP POINT AND THE CURRENT THERE
+let trip_mv = (v(in) - v(ref)) * 1e3
+let idd_on_ua = (-i(vcell) + i(vib)) * 1e6
+print trip_mv idd_on_ua
+let value = v(in)
 set trip_at = "$&value"
-let value = trip_at - v(half)[0] - 0.12m
+let value = v(in) - v(half) - 0.12m
 set below = "$&value"
-let value = trip_at - v(half)[0] + 0.12m
+let value = v(in) - v(half) + 0.12m
 set above = "$&value"
+alterparam servo = 0
+reset
 
 * IN ACROSS OUT'S RANGE, 0.1 V TO VDD - 0.1 V
-dc vin 0.1 $range_high 10m
+dc vin 0.1 $range_high 0.1
 let cmp_in_low_v = v(cmp)[0]
 let cmp_in_high_v = v(cmp)[length(v(cmp)) - 1]
 let idd_range_ua = vecmax(-i(vcell) + i(vib)) * 1e6
 print cmp_in_low_v cmp_in_high_v idd_range_ua
 
 * EN LOW, AND IB OFF, OVER THE SAME RANGE
-dc vswing 0.1 $range_high 50m
+dc vswing 0.1 $range_high 0.1
 let idd_off_ua = vecmax(-i(vcell_off) + i(vib_off)) * 1e6
 let idd_none_ua = vecmax(-i(vcell_none)) * 1e6
 let cmp_off_dc_v = vecmax(v(cmp_off))

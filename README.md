@@ -59,7 +59,7 @@ build/lef), which are built from source and never committed.
 | CMP | output, CMOS | VSS or VDD | high when the filtered OUT is above the filtered VMID; low with CAL_EN or EN low | met4, left edge |
 
 The signal pins are the first 6 um of their routing tracks at the left edge, 0.5 um wide,
-from the top: REF, VMID, OUT, IIN (between two VSS shields), EN, TRIM6 .. TRIM0, CAL_EN, CMP.
+from the top: CMP, CAL_EN, REF, VMID, OUT, IIN (between two VSS shields), EN, TRIM6 .. TRIM0.
 The LEF gives each pin there with its direction and obstructs everything else below met5.
 
 EN, TRIM and CAL_EN are gates with no DC current; below 0.3 VDD reads low and above 0.7 VDD
@@ -214,18 +214,21 @@ signoff/channel_drawn.toml.
 |---|---|---|---|
 | opamp | 11434 um^2 (76.5 um x 149.5 um) | opamp.toml, open-loop gain at DC >= 80 dB into 10 kohm and 10 pF | 81.3 dB, ss_cold 125 C |
 | ina_res | 8707 um^2 (84.3 um x 103.3 um) | ina_res.toml, R3/R2 and 1 + 2 R1/Rg within 0.5% | 2.000 and 5.000 |
-| bias | 5757 um^2 (127.1 um x 45.3 um) | opamp.toml, drawn with its EN devices so that the op-amp's bench runs on drawn cells only | |
+| bias | 6960 um^2 (127.9 um x 54.4 um) | opamp.toml, drawn with its EN devices so that the op-amp's bench runs on drawn cells only | |
 | tia_fb | 1737 um^2 (28.1 um x 61.9 um) | tia_fb.toml, Rf at 100 kHz with Cf, 8.2 to 12.0 kohm | 11.95 kohm, ss_cold 125 C; 8.37 kohm, ff_hot -40 C |
 | vmid_div | 16300 um^2 (130.4 um x 125.0 um) | vmid_div.toml, MID - VDD/2 within 0.5 mV | +0.231 mV, ss_cold 125 C |
 | trim_dac | 29451 um^2 (222.9 um x 132.1 um) | trim_dac.toml, Rf I(OUT) at 0000000 and 1111111 at 1.62 V, 6.0 to 7.3 mV each way | 6.27 mV, ff_hot 125 C |
 | pulldown | 260 um^2 (16.1 um x 16.1 um) | pulldown.toml, each switch's leakage with EN high at most 1 nA | 0.044 nA, ff_hot 125 C |
-| channel | 186551 um^2 (553.4 um x 337.1 um) | channel_drawn.toml, see the table above | |
+| cal_cmp | 26479 um^2 (180.8 um x 146.5 um) | cal_cmp.toml, CMP 96 us after IN steps 0.12 mV past the trip point, within 10% of its rail | 5.9e-6 % of VDD, ss_cold 125 C |
+| channel | 245298 um^2 (719.1 um x 341.1 um) | channel_drawn.toml, see the table above | |
+| trim_sar | 8100 um^2 die (90 um x 90 um), 2536 um^2 of cells | trim_sar.toml, the testbench and the OpenROAD flow, see Calibration | |
 
 The channel's benches simulate every leaf extracted. Every bench reads the reference from the
 bias cell's labelled net at the top of its resistor, through a replica of that resistor at the
 run's corner (benches/reference.spice), because an extraction renumbers the cell's devices; on
 the whole channel's extraction signoff names that net xbias_source. Layout plots are in doc/
-(channel_layout.png and one for each leaf). Crossings, overload, the tail's margin at the
+(channel_layout.png and one for each leaf). trim_sar's GDS and LEF are built by its flow under
+build/trim_sar/flow, never committed. Crossings, overload, the tail's margin at the
 lowest input and mismatch at the extremes are run outside CI and recorded in doc/crossings.md.
 
 ## Running it

@@ -203,6 +203,22 @@ supply step moves it by 22% of itself. The codes found span 31 to 121 at ss_cold
 at ff_hot, inside the 0 to 127 of the range. A sample's search took 14 s to 26 s of CPU at
 ss_cold and 7 s to 12 s at ff_hot.
 
+### The calibration at the extremes
+
+The calibration bench runs the channel with its comparator and trim_sar (in Icarus through
+d_cosim) under the same 30 fixed-seed samples at ss_cold and at ff_hot, each sample
+calibrated at the corner itself: `signoff sim -j 2 benches/crossings.toml cal --corner
+ss_cold,ff_hot --samples 30` (schematic, with cal_cmp in the channel), on 2026-12-25.
+
+| figure | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | \|mean\| + 3 sigma | limit | status |
+|---|---|---|---|---|---|---|---|---|
+| calibrated offset at the INA input | ss_cold | -0.046 mV | 0.031 mV | -0.138 mV | 0.047 mV | 0.138 mV | 0.3 mV | met |
+| calibrated offset at the INA input | ff_hot | -0.063 mV | 0.038 mV | -0.176 mV | 0.049 mV | 0.176 mV | 0.3 mV | met |
+
+Every run ended 867.5 us after cal. The codes found span 22 to 88 at ss_cold and 31 to 81 at
+ff_hot. As with the ideal search, the residual's mean sits about half a step below zero,
+because a bit is kept while OUT is still below VMID.
+
 ## Modes at the crossings
 
 `make crossings` also runs the power-down bench and the block benches of the power-down's

@@ -7,7 +7,9 @@ three-op-amp instrumentation amplifier (A1 and A2 with a gain of 5, A3 with a ga
 into 10 pF. A buffer (A4) makes VMID, the one signal ground that sets the TIA's input, biases
 REF, drives the difference stage's reference and is the level OUT is read against. A
 beta-multiplier reference biases all five op-amps, which are one cell. A seven-bit offset trim
-(trim_dac) injects a correction current into IIN, and EN powers the whole channel down.
+(trim_dac) injects a correction current into IIN, a comparator (cal_cmp) and a small logic
+block beside the channel (trim_sar) find the trim code at power-up, and EN powers the whole
+channel down.
 
 ```
  drive ─┬─ Rm ─ Lm ─ Cm ─┐                      resonator (outside the channel)
@@ -20,6 +22,7 @@ beta-multiplier reference biases all five op-amps, which are one cell. A seven-b
  bias: beta multiplier, start-up ── IB0..IB4 ──► A0 .. A4
  trim_dac: string VDD..VSS, middle at VMID, tree by TRIM6..TRIM0, Rt ──► IIN
  EN ──► bias, VMID divider, trim string; pulldown holds OUT, VMID, TIA_OUT at VSS when low
+ OUT, VMID ── 16 us filters ── cal_cmp ──► CMP ──► trim_sar ──► TRIM6..0, busy ──► CAL_EN
 ```
 
 OUT - VMID = 10 (V(REF) - V(TIA_OUT)), which is +100 kohm times the current into IIN when
@@ -55,9 +58,11 @@ benches/crossings.toml, where every cell is simulated from its schematic (`make 
 | VMID | output | voltage, mid-supply | VDD/2, 2 uA AC load at most, next stage's input up to 10 pF |
 | EN | input | CMOS logic, gates only | high: on; low: powered down, OUT, VMID and TIA_OUT at VSS |
 | TRIM6 .. TRIM0 | input | CMOS logic, gates only | offset-binary trim code, TRIM6 the MSB; 1000000 is no correction |
+| CAL_EN | input | CMOS logic, gates only | high: the comparator on, for a calibration; trim_sar's busy drives it |
+| CMP | output | CMOS logic | high when the filtered OUT is above the filtered VMID; low with CAL_EN or EN low |
 
-EN and TRIM draw no DC current: they drive only gates, of inverters and switches in bias,
-vmid_div, trim_dac and pulldown.
+EN, TRIM and CAL_EN draw no DC current: they drive only gates, of inverters and switches in
+bias, vmid_div, trim_dac, pulldown and cal_cmp.
 Drive them to VSS or VDD (below 0.3 VDD low, above 0.7 VDD high); every bench drives them
 through 1 kohm. One step of the code moves the settled output by at most 1.4 mV (0.14 mV at
 the INA input); no bench changes the code while the channel runs.
@@ -210,8 +215,8 @@ the most negative correction and 1111111 the most positive. With EN low the stri
 at both ends, so it draws nothing.
 
 The code is found by seven successive approximations, MSB first, keeping each bit whose trial
-still leaves V(OUT) - V(VMID) below zero (the trim bench; the calibration logic that will
-do it on chip is not built yet). All figures are from the trim bench of the whole run,
+still leaves V(OUT) - V(VMID) below zero (the trim bench, with ideal decisions from operating
+points; the channel does the same on chip, see Calibration). All figures are from the trim bench of the whole run,
 extracted core with the DAC extracted; the residuals and drift come from 30 mismatch
 samples at tt, each trimmed at 27 C and 1.8 V and then moved with its code held.
 
@@ -303,7 +308,18 @@ and the run's length. It runs on the RTL, on the flow's synthesis with the kit's
 and on the routed netlist. The stock OpenROAD flow (flow/trim_sar.sh) hardens it at a 10 MHz
 clock, ten times the clock in use, with the slow and fast corners and a 5% derate.
 
-$LOGIC_TABLE
+| figure | value | limit |
+|---|---|---|
+| testbench failures, RTL / synthesis / routed netlist | 0 / 0 / 0 of 1049 checks each | 0 |
+| setup slack at 10 MHz, slow / fast corner | 77.5 / 79.0 ns | 0 or more |
+| hold slack, slow / fast corner | 0.744 / 0.096 ns | 0 or more |
+| DRC and antenna violations | 0 and 0 | 0 |
+| area | 8100 um^2 die (90 um x 90 um), 2536 um^2 of 237 cells, 37 flip-flops | |
+
+The figures come from `signoff run signoff/trim_sar.toml` in CI on 2026-12-25. The slow corner
+is ss, 1.60 V, 100 C and the fast ff, 1.95 V, -40 C, each timed alone on the routed design with
+its parasitics and a 5% derate. The flow builds trim_sar's GDS and LEF under
+build/trim_sar/flow; neither is committed.
 
 ## Power-down
 
@@ -415,12 +431,13 @@ them all. The channel's benches simulate every leaf extracted.
 |---|---|---|---|
 | opamp | 11434 um^2 | 76.5 um x 149.5 um | `signoff run signoff/opamp.toml`, open-loop gain |
 | ina_res | 8707 um^2 | 84.3 um x 103.3 um | signoff/ina_res.toml, R3/R2 and 1 + 2 R1/Rg |
-| bias | 5757 um^2 | 127.1 um x 45.3 um | signoff/opamp.toml, with its EN devices |
+| bias | 6960 um^2 | 127.9 um x 54.4 um | signoff/opamp.toml, with its EN devices |
 | tia_fb | 1737 um^2 | 28.1 um x 61.9 um | signoff/tia_fb.toml, Rf at 100 kHz with Cf |
 | vmid_div | 16300 um^2 | 130.4 um x 125.0 um | signoff/vmid_div.toml, MID against VDD/2 |
 | trim_dac | 29451 um^2 | 222.9 um x 132.1 um | signoff/trim_dac.toml, the reach at both end codes |
 | pulldown | 260 um^2 | 16.1 um x 16.1 um | signoff/pulldown.toml, each switch's leakage |
-| channel | 186551 um^2 | 553.4 um x 337.1 um | signoff/channel_drawn.toml, transimpedance and bandwidth |
+| cal_cmp | 26479 um^2 | 180.8 um x 146.5 um | signoff/cal_cmp.toml, CMP 96 us after a 0.12 mV overdrive |
+| channel | 245298 um^2 | 719.1 um x 341.1 um | signoff/channel_drawn.toml, transimpedance and bandwidth |
 
 Each configuration runs both DRC decks, LVS and the extraction, and holds its row at the three
 corners and at -40, 27 and 125 C on the extracted netlist.
@@ -435,9 +452,13 @@ corners and at -40, 27 and 125 C on the extracted netlist.
   columns of lvt transmission gates, each a subtree of eight string taps.
 - Rf's two units lie beside the two Cf plates, whose bottom plate is on TIA_OUT, so that its
   substrate load stays off the summing node.
+- The comparator's two input filters are drawn segment for segment alike and interleaved, its
+  input pair is common-centroid with dummies, and its load resistors are interleaved.
 
-The op-amps and the bias sit in one row over a routing channel and the other leaves in one row
-under it, hung from the channel. A0 is over the feedback network and the DAC, whose OUT end faces
+The op-amps, the bias and the comparator sit in one row over a routing channel and the other
+leaves in one row under it, hung from the channel. The comparator is at the far end of the top
+row from IIN, flipped so that its pins face the channel, and CMP and CAL_EN run on the two
+tracks nearest the top row, away from IIN. A0 is over the feedback network and the DAC, whose OUT end faces
 them. A1 is mirrored about the axis it shares with A2, with the resistor array centred under
 that axis, so TIA_OUT and REF drop into the two inputs as a mirrored pair on adjacent tracks.
 The straps are listed net by net in layout/channel.py: met3 from each pin to its track and met4
@@ -445,27 +466,28 @@ along the channel, and none runs on met3 or met4 over a MIM plate (the script st
 would). VDD and VSS are met5 rings. The pins sit at the left end of the channel's tracks, so no
 pin strap crosses a leaf. The plan sketched them along the bottom edge.
 
-On the whole channel's extraction (`signoff run signoff/channel_drawn.toml`, 2026-12-25) the
-transimpedance at 100 kHz reads 83.6 kohm to 119.3 kohm (99.9 kohm at tt, 27 C) and the
-bandwidth 1.81 MHz at worst (ss_cold, -40 C, 2.54 MHz at tt, 27 C), within 0.05 MHz of the
-extracted core's figures at every corner and temperature.
+On the whole channel's extraction (`signoff run signoff/channel_drawn.toml` in CI on
+2026-12-25) the transimpedance at 100 kHz reads 83.6 kohm to 119.3 kohm (99.9 kohm at tt,
+27 C) and the bandwidth 1.81 MHz at worst (ss_cold, -40 C, 2.54 MHz at tt, 27 C), within
+0.05 MHz of the extracted core's figures at every corner and temperature.
 
 The top cell's own wiring, from Magic's extraction of the whole channel with each leaf's own
 extraction taken off (the wiring bench of signoff/channel_drawn.toml, layout/wiring.py):
 
 | net | wiring | budget |
 |---|---|---|
-| IIN | 33.2 fF | under 50 fF |
-| TIA_OUT | 70.5 fF | |
-| REF | 64.5 fF | |
-| TIA_OUT - REF | 6.0 fF | within 10 fF |
-| OUT | 82.7 fF | beside the 10 pF load |
+| IIN | 34.0 fF | under 50 fF |
+| TIA_OUT | 72.1 fF | |
+| REF | 65.6 fF | |
+| TIA_OUT - REF | 6.5 fF | within 10 fF |
+| OUT | 116.7 fF | beside the 10 pF load |
 
 The estimated wire loads of the channel's wiring levels (cells/channel.spice and the copies in
 the block benches) carry these four figures, rounded, so that the runs of signoff/channel.toml
-see the drawn wiring. The channel is 0.187 mm^2 against the plan's 0.16 mm^2: the leaves alone
-take 0.119 mm^2, and two rows of them with the channel and the rings need about 0.180 mm^2, so
-the budget needs smaller leaves (Design failures, Whole channel over its area budget).
+see the drawn wiring. The channel is 0.245 mm^2 against the plan's 0.16 mm^2. It was
+0.187 mm^2 before the comparator, whose filter capacitors take most of its 0.026 mm^2; the
+leaves alone take 0.145 mm^2, so the budget needs smaller leaves (Design failures, Whole
+channel over its area budget).
 
 ![Channel layout](channel_layout.png)
 
@@ -482,3 +504,5 @@ the budget needs smaller leaves (Design failures, Whole channel over its area bu
 ![Feedback network layout](tia_fb_layout.png)
 
 ![Pull-down cell layout](pulldown_layout.png)
+
+![Comparator layout](cal_cmp_layout.png)

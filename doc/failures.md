@@ -356,7 +356,7 @@ of the whole channel.
     no row reads. A sweep run costs 90 s to 110 s of CPU, against 200 s to 430 s.
   - func starts the resonator in its steady state: the drive starts at its peak, and a current
     source carries the motional branch's 4 uA through the operating point and steps off in
-    1 ns. 300 us then serve where 1 ms was needed to ring up; Zt at tt moved by 1e-6 relative.
+    1 ns. 200 us then serve where 1 ms was needed to ring up; Zt at tt moved by 1e-6 relative.
   - The channel's benches solve with KLU (the noise bench excepted), which halved a transient
     and an AC run with results equal to the last digit.
   - The tree fault is aimed at a sweep of the DAC alone (trim_dac_monotonic), which takes
