@@ -89,11 +89,11 @@ pass two flip-flops. An aborted run restores the code held before it and leaves 
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` on 2026-12-25, at the corners tt (1.8 V,
+Figures from `signoff run signoff/channel.toml` in CI on 2026-12-25, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and
 cap low). Rows with temperatures run every corner at -40, 27 and 125 C. Every leaf is drawn and
 simulated as extracted: the op-amp (all five instances), the INA's resistor array, the bias
-cell, Rf with Cf, the VMID divider, the trim DAC and the pull-down cell. The op-amp's and the
+cell, Rf with Cf, the VMID divider, the trim DAC, the pull-down cell and the comparator. The op-amp's and the
 DAC's extractions come with their parallel fingers merged (Design failures, No operating point with the drawn op-amp). The
 wiring between the leaves is the channel's schematic with the wire loads that the top cell's
 extraction gives. The offset and drift rows therefore run on the extracted cells too, which
@@ -166,23 +166,37 @@ The trim residuals are |mean| + 3 sigma over 30 mismatch samples, each trimmed a
 and then moved in temperature or supply with the same code. The residual rows at 1.62 V and
 1.98 V are the tightest, because a 10% supply change moves the correction by 10%. The
 supply-rejection rows hold each corner within 1 dB of its figure before the DAC
-(-32.2, -33.8 and -30.9 dB). A sweep of every code costs 200 s to 430 s of CPU, so the step
-rows run at each corner's own temperature; an earlier run of the same circuit at all three
+(-32.2, -33.8 and -30.9 dB). The whole transfer is swept in one transient, each code held
+2 us and read at the end of its step, and six operating points check the sweep
+(trim_sweep_check, in average steps). A sweep costs 90 s to 110 s of CPU, so the step rows
+run at each corner's own temperature; an earlier run of the same circuit at all three
 temperatures read the largest step between 0.134 and 0.137 mV and the smallest at 0.093 mV
-or more (doc/crossings.md).
+or more (doc/crossings.md). trim_dac_monotonic sweeps the DAC alone, into a node held at VMID,
+at 1.62 V and 125 C.
+
+The calibration rows come from the cal bench: the transistor channel with cal_cmp, and
+trim_sar compiled by Icarus and run inside ngspice through d_cosim, with a 1 MHz clock and the
+resonator at rest. EN rises at 5 us and cal at 70 us, and the residual is V(OUT) - V(VMID)
+over 10, averaged over 40 us from 10 us after done. The comparator's own rows run its block
+bench on its extraction; cal_offset's trip point comes from one operating point with IN held
+by a servo, under 30 samples at each corner.
 
 The phase-margin rows hold more than one loop. pm_ina_a1 and pm_ina_a2 are the smallest of
 each op-amp probed alone and of A1 and A2 probed together in common and differential mode.
 pm_vmid is the smaller of A4 with and without 10 pF on the VMID pin. The project also holds
 every loop to 60 deg as a goal of its own. startup_supply is the project's own row: the
-supply at which the reference reaches half its current on a 1 ms ramp. Everything still open
-is listed in signoff/pending, which CI prints, with the parts of the plan that are not built
-yet (the calibration logic and the sustaining loop). Every row is met. Three budgets of the
-plan are missed and stay listed there with their recorded attempts (Design failures): the
-op-amp's input noise, 13.1 and 14.8 nV/rtHz at tt and ss_cold, 125 C, against 12, and the
-mirror's gm/Id of 12.1 against the 8 that the offset budget asks of the loads, while the
-channel's noise and offset budgets that they serve are met, and the whole channel's area,
-0.187 mm^2 against 0.16 mm^2. The datasheet (doc/datasheet.md) gives every figure at every
+supply at which the reference reaches half its current on a 1 ms ramp, and function_phase
+holds the sign of the transimpedance. Everything still open is listed in signoff/pending, which
+CI prints, with the part of the plan that is not built yet (the sustaining loop). Every row of
+the specification is met. One project row is missed: trim_residual_vdd_low reads 0.605 mV
+against 0.6 mV, because the correction is a fixed fraction of VDD and the mismatch draw with
+the comparator's devices moved it from 0.594 mV (Design failures, The trim residual at 1.62 V
+over its limit with the comparator in the draw). Three budgets of the plan are missed and stay
+listed with their recorded attempts (Design failures): the op-amp's input noise, 13.1 and
+14.8 nV/rtHz at tt and ss_cold, 125 C, against 12, and the mirror's gm/Id of 12.1 against the
+8 that the offset budget asks of the loads, while the channel's noise and offset budgets that
+they serve are met, and the whole channel's area, 0.245 mm^2 against 0.16 mm^2. Magic's DRC
+of the whole channel crashes now and then, which a 'tool:' row covers. The datasheet (doc/datasheet.md) gives every figure at every
 corner, with the supply rejection, the swing and the model beside the transistors.
 
 ## Model
