@@ -105,23 +105,24 @@ is stricter than the schematic that the specification names for them.
 | bandwidth | >= 1 MHz | 2.53 | 1.78 | ss_cold -40 C | met |
 | function_typical | 75 to 125 kohm | 99.9 | 99.9 | tt | met |
 | function_corners | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
-| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 5.15 | 5.15 | tt | met |
-| cmrr, 20 samples a corner | >= 60 dB | 67.7 | 65.9 | ss_cold | met |
+| offset, \|mean\| + 3 sigma, 30 samples | <= 15 mV | 4.96 | 4.96 | tt | met |
+| cmrr, 20 samples a corner | >= 60 dB | 65.9 | 63.4 | ss_cold | met |
 | noise at 125 C | <= 4 pA/rtHz | 2.96 | 3.01 | ff_hot | met |
 | supply_current | <= 1.4 mA | 1.10 | 1.10 | tt | met |
-| pm_tia | >= 55 deg | 110.0 | 102.9 | ss_cold -40 C | met |
+| pm_tia | >= 55 deg | 109.9 | 102.9 | ss_cold -40 C | met |
 | pm_ina_a1 | >= 55 deg | 69.3 | 60.6 | ff_hot 125 C | met |
 | pm_ina_a2 | >= 55 deg | 69.3 | 60.6 | ff_hot 125 C | met |
-| pm_ina_a3 | >= 55 deg | 88.2 | 82.3 | ff_hot 125 C | met |
-| pm_vmid | >= 55 deg | 68.9 | 64.0 | ff_hot -40 C | met |
+| pm_ina_a3 | >= 55 deg | 88.0 | 82.1 | ff_hot 125 C | met |
+| pm_vmid | >= 55 deg | 68.8 | 64.0 | ff_hot -40 C | met |
 | startup, supply ramps and an EN edge | >= 3 uA | 9.99 | 6.25 | ss_cold -40 C | met |
 | startup_supply (project row) | <= 1.35 V | 0.90 | 1.24 | ss_cold -40 C | met |
+| function_phase (project row), each corner's temperature | within 10 deg | -3.42 | -4.80 | ss_cold -40 C | met |
 | model_agreement | within 5% | -0.04 | -0.05 | ss_cold | met |
-| drift (stretch), 30 samples | within 20 uV/C | 1.58 | 1.58 | tt | met |
+| drift (stretch), 30 samples | within 20 uV/C | 1.64 | 1.64 | tt | met |
 | thd (stretch, model) | <= -50 dB | -65.7 | -54.0 | ss_cold | met |
 | resonance_error (stretch, model) | reported | -3.10 ppm | -4.35 ppm | ss_cold | reported |
 
-The project's own rows for the trim and the power-down, from the same run:
+The project's own rows for the trim, the calibration and the power-down, from the same run:
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
@@ -129,32 +130,41 @@ The project's own rows for the trim and the power-down, from the same run:
 | trim_range_high, 1.62 V | >= 6 mV | 6.33 | 6.25 | ff_hot 125 C | met |
 | trim_step, 1.98 V, every code | <= 0.14 mV | 0.136 | 0.137 | ss_cold -40 C | met |
 | trim_monotonic, 1.98 V, every code | > 0 mV | 0.118 | 0.099 | ff_hot 125 C | met |
-| trim_monotonic_low_supply, 1.62 V, 125 C | > 0 mV | 0.093 (125 C) | 0.076 | ff_hot | met |
+| trim_monotonic_low_supply, 1.62 V, 125 C | > 0 mV | 0.094 (125 C) | 0.076 | ff_hot | met |
+| trim_sweep_check, 1.98 V | <= 0.1 step | 0.0016 | 0.011 | ss_cold | met |
+| trim_sweep_check_low_supply, 1.62 V, 125 C | <= 0.1 step | | 0.024 | ss_cold | met |
+| trim_dac_monotonic, the DAC alone, 1.62 V, 125 C | > 0 nA | 8.82 (125 C) | 8.14 | ss_cold | met |
 | trim_residual, 30 samples | within 0.2 mV | 0.146 | 0.146 | tt | met |
-| trim_residual_cold, -40 C | within 0.6 mV | 0.258 | 0.258 | tt | met |
-| trim_residual_hot, 125 C | within 0.6 mV | 0.172 | 0.172 | tt | met |
-| trim_residual_vdd_low, 1.62 V | within 0.6 mV | 0.594 | 0.594 | tt | met |
-| trim_residual_vdd_high, 1.98 V | within 0.6 mV | 0.581 | 0.581 | tt | met |
-| trim_drift, 30 samples | within 5 uV/C | 1.52 | 1.52 | tt | met |
+| trim_residual_cold, -40 C | within 0.6 mV | 0.263 | 0.263 | tt | met |
+| trim_residual_hot, 125 C | within 0.6 mV | 0.188 | 0.188 | tt | met |
+| trim_residual_vdd_low, 1.62 V | within 0.6 mV | 0.605 | 0.605 | tt | missed, listed |
+| trim_residual_vdd_high, 1.98 V | within 0.6 mV | 0.532 | 0.532 | tt | met |
+| trim_drift, 30 samples | within 5 uV/C | 1.59 | 1.59 | tt | met |
 | noise_trim, 125 C, codes 0, 64, 127 | <= 3.23 pA/rtHz | 2.96 | 3.01 | ff_hot, 1111111 | met |
 | psrr_trim_tt, 100 kHz, 1000000 | <= -31.2 dB | -31.9 | -31.9 | tt | met |
 | psrr_trim_ss_cold | <= -32.8 dB | | -33.4 | ss_cold | met |
 | psrr_trim_ff_hot | <= -29.9 dB | | -30.8 | ff_hot | met |
 | powerdown_supply_typical, EN low | <= 1 uA | 0.077 | 0.077 | tt | met |
-| powerdown_supply, EN low | <= 20 uA | 0.077 | 4.20 | ff_hot 125 C | met |
+| powerdown_supply, EN low | <= 20 uA | 0.077 | 4.21 | ff_hot 125 C | met |
 | wake_up | <= 50 us | 10.4 | 12.0 | ss_cold 125 C | met |
+| cal_offset, the comparator's trip point, 30 samples a corner | within 0.83 mV | 0.571 | 0.624 | ff_hot | met |
+| cal_noise, at the comparator's input | <= 40 uV | 27.8 | 35.2 | ff_hot | met |
+| cal_resolution, CMP 96 us after 0.12 mV | within 10% of VDD | 3.0e-7 | 4.6e-6 | ff_hot | met |
+| cal_current, EN high, at the trip point | <= 20 uA | 16.2 | 16.2 | tt | met |
+| cal_residual, calibrated on chip, 10 samples | within 0.3 mV | 0.155 | 0.155 | tt | met |
+| cal_time, cal to done, every sample | <= 1000 us | 867.5 | 867.5 | tt | met |
 
 The whole channel extracted as one cell, top cell and every leaf with its wiring, from
-`signoff run signoff/channel_drawn.toml` on 2026-12-25:
+`signoff run signoff/channel_drawn.toml` in CI on 2026-12-25:
 
 | row | limit | tt, 27 C | worst | worst at | status |
 |---|---|---|---|---|---|
 | transimpedance | 75 to 125 kohm | 99.9 | 119.3 / 83.6 | ss_cold 125 C / ff_hot -40 C | met |
 | bandwidth | >= 1 MHz | 2.54 | 1.81 | ss_cold -40 C | met |
-| iin_wiring, the top cell's own | <= 50 fF | 33.2 | 33.2 | one figure | met |
-| ina_inputs_wiring, TIA_OUT less REF | <= 10 fF | 6.0 (70.5 and 64.5) | 6.0 | one figure | met |
-| out_wiring (stretch) | reported | 82.7 fF | | | reported |
-| area (goal) | <= 0.16 mm^2 | 0.187 | | | missed, listed |
+| iin_wiring, the top cell's own | <= 50 fF | 34.0 | 34.0 | one figure | met |
+| ina_inputs_wiring, TIA_OUT less REF | <= 10 fF | 6.5 (72.1 and 65.6) | 6.5 | one figure | met |
+| out_wiring (stretch) | reported | 116.7 fF | | | reported |
+| area (goal) | <= 0.16 mm^2 | 0.245 | | | missed, listed |
 
 The wiring rows come from Magic's capacitance on each net of the whole channel less what the
 leaves' own extractions put on the same pins (layout/wiring.py), so they are the top cell's

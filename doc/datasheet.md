@@ -33,16 +33,18 @@ the motional current is left.
 ## Sources of the figures
 
 Every figure below names its source. Most come from one whole run,
-`signoff run signoff/channel.toml` on 2026-12-24, which simulates every leaf extracted (the
-op-amp in all five places and the trim DAC with their parallel fingers merged, the INA's
-resistor array, the bias cell, Rf with Cf, the VMID divider and the pull-down cell) and the
-wiring between them from the channel's schematic with the top cell's extracted wire loads.
+`signoff run signoff/channel.toml` in CI on 2026-12-25, which simulates every leaf extracted
+(the op-amp in all five places and the trim DAC with their parallel fingers merged, the INA's
+resistor array, the bias cell, Rf with Cf, the VMID divider, the pull-down cell and the
+comparator) and the wiring between them from the channel's schematic with the top cell's
+extracted wire loads.
 These are called "extracted core" below. The whole channel extracted as one cell is signed off
 by `signoff run signoff/channel_drawn.toml` (see Layout). Supply rejection, the trim and the
 power-down are benches of that run. The datasheet's other benches (THD, the detected
-resonance, the supply current at the extreme corners) were run on the same netlists with
+resonance, the supply current at the extreme corners) were run with
 `signoff sim signoff/channel.toml BENCH --corner ...` (`make thd`, `make resonance`) on the
-same day. Mismatch at the extreme corners, the output swing and the trim DAC alone come from
+extracted core before the comparator was added, which loads OUT and VMID with under 0.1 pF
+and no DC current. Mismatch at the extreme corners, the output swing and the trim DAC alone come from
 benches/crossings.toml, where every cell is simulated from its schematic (`make mismatch`,
 `make swing`, `make trim_dac`). Model figures come from the model bench of the whole run.
 
@@ -93,10 +95,10 @@ Min and max are over the three corners at the temperatures given. Typ is tt at 2
 | phase of Zt at 100 kHz | -40, 27, 125 C | -4.96 | -3.43 | -2.31 | deg | extracted core, ac |
 | -3 dB bandwidth into 10 pF | -40, 27, 125 C | 1.78 | 2.53 | 3.70 | MHz | extracted core, ac |
 | input-referred current noise at 100 kHz | 125 C, any trim code | 2.93 | 2.96 | 3.01 | pA/rtHz | extracted core, noise |
-| offset at the INA input, \|mean\| + 3 sigma | 30 samples a corner, no trim | | 5.15 | 5.15 (tt) | mV | tt extracted core, ss_cold and ff_hot schematic |
-| offset at the INA input, mean - 3 sigma and mean + 3 sigma | 30 samples a corner, no trim | -5.15 (tt) | -5.15 and 4.87 | 4.87 (tt) | mV | as above |
-| offset drift at the TIA output, \|mean\| + 3 sigma | 30 samples a corner, -40 to 125 C | | 1.58 | 2.51 (ff_hot) | uV/C | as above |
-| INA CMRR at DC, every sample | 20 samples a corner | 65.9 | 67.7 (least at tt) | | dB | extracted core, cmrr |
+| offset at the INA input, \|mean\| + 3 sigma | 30 samples a corner, no trim | | 4.96 | 5.06 (ss_cold) | mV | tt extracted core, ss_cold and ff_hot schematic |
+| offset at the INA input, mean - 3 sigma and mean + 3 sigma | 30 samples a corner, no trim | -5.06 (ss_cold) | -4.96 and 4.85 | 4.85 (tt) | mV | as above |
+| offset drift at the TIA output, \|mean\| + 3 sigma | 30 samples a corner, -40 to 125 C | | 1.64 | 2.51 (ff_hot) | uV/C | as above |
+| INA CMRR at DC, every sample | 20 samples a corner | 63.4 (ss_cold) | 65.9 (least at tt) | | dB | extracted core, cmrr |
 | supply current, idle | | 0.653 (ss_cold) | 1.102 | 2.061 (ff_hot) | mA | extracted core, supply |
 | THD, 4 uA peak at 100 kHz | tt | | -69.4 | | dB | extracted core, FFT of a 1.6 ms transient (`make thd`) |
 | THD, 4 uA peak at 100 kHz | each corner | -77.9 (ff_hot) | -65.7 | -54.0 (ss_cold) | dB | model |
@@ -109,7 +111,7 @@ Min and max are over the three corners at the temperatures given. Typ is tt at 2
 | output swing above VMID, 1% compression | DC, at the corner's temperature | 0.686 (ss_cold) | 0.786 | 0.884 (ff_hot) | V | schematic, swing (`make swing`); tt and ss_cold from the run before the trim and power-down |
 | output swing below VMID, 1% compression | DC, at the corner's temperature | 0.684 (ss_cold) | 0.888 | 0.963 (ff_hot) | V | as above |
 | model against transistors, Zt at 100 kHz | each corner | -0.05 | -0.04 | -0.03 | % | model bench |
-| supply current, EN low | -40, 27, 125 C | 0.071 | 0.077 | 4.20 (ff_hot, 125 C) | uA | extracted core, powerdown |
+| supply current, EN low | -40, 27, 125 C | 0.071 | 0.077 | 4.21 (ff_hot, 125 C) | uA | extracted core, powerdown |
 | wake-up from EN rising, current source at IIN | -40, 27, 125 C | 8.8 | 10.4 | 12.0 (ss_cold, 125 C) | us | extracted core, powerdown |
 | offset trim range at the INA input, each side, 1.62 V | -40, 27, 125 C | 6.25 (ff_hot, 125 C) | 6.33 and 6.46 | | mV | extracted core, trim |
 | trimmed offset at the INA input, \|mean\| + 3 sigma | tt, 27 C, 30 samples | | 0.146 | | mV | extracted core, trim |
@@ -228,11 +230,11 @@ samples at tt, each trimmed at 27 C and 1.8 V and then moved with its code held.
 | smallest step, every code | 1.98 V, the corner's temperature | 0.118 | 0.120 | 0.099 | mV |
 | smallest step, every code | 1.62 V, 125 C | 0.093 | 0.097 | 0.076 | mV |
 | trimmed offset, \|mean\| + 3 sigma | 27 C, 1.8 V | 0.146 | | | mV |
-| trimmed at 27 C, then at -40 C | | 0.258 | | | mV |
-| trimmed at 27 C, then at 125 C | | 0.172 | | | mV |
-| trimmed at 1.8 V, then at 1.62 V | | 0.594 | | | mV |
-| trimmed at 1.8 V, then at 1.98 V | | 0.581 | | | mV |
-| trimmed drift at the TIA output, \|mean\| + 3 sigma | -40 to 125 C | 1.52 | | | uV/C |
+| trimmed at 27 C, then at -40 C | | 0.263 | | | mV |
+| trimmed at 27 C, then at 125 C | | 0.188 | | | mV |
+| trimmed at 1.8 V, then at 1.62 V | | 0.605 (limit 0.6, missed) | | | mV |
+| trimmed at 1.8 V, then at 1.98 V | | 0.532 | | | mV |
+| trimmed drift at the TIA output, \|mean\| + 3 sigma | -40 to 125 C | 1.59 | | | uV/C |
 | input-referred noise at 100 kHz, codes 0000000 / 1000000 / 1111111 | 125 C | 2.960 / 2.961 / 2.961 | 2.929 / 2.929 / 2.929 | 3.012 / 3.012 / 3.012 | pA/rtHz |
 
 Each step is the correction's change between neighbouring codes. The step is largest at the
@@ -241,10 +243,12 @@ at the bottom. The smallest steps were read at ff_hot and 125 C, where several l
 tree switch at once: 0.099 mV from 95 to 96, 0.112 mV from 111 to 112 and 0.114 mV from 79 to
 80 at 1.98 V (the plot below). Every step stays above zero, so the transfer is monotonic at
 every corner run. A sign search ends within one step of zero, so the trimmed residual is at
-most one step, 0.14 mV, plus the spread of the step itself. A trim taken at 1.8 V holds within 0.6 mV over the supply range, but only just
-(0.594 mV), because the correction is a fixed fraction of VDD and moves by 10% of itself from
-1.8 V to 1.62 V or 1.98 V, up to 0.7 mV for a channel that needs the whole range. A chip that
-trims at its own supply removes that term.
+most one step, 0.14 mV, plus the spread of the step itself. A trim taken at 1.8 V holds within
+0.6 mV at 1.98 V (0.532 mV) but not at 1.62 V (0.605 mV), because the correction is a fixed
+fraction of VDD and moves by 10% of itself from 1.8 V to 1.62 V or 1.98 V, up to 0.7 mV for a
+channel that needs the whole range. The same row read 0.594 mV before the comparator's devices
+entered the mismatch draw. A chip that trims at its own supply removes that term, and the
+channel's own calibration does exactly that at power-up.
 
 The DAC alone (`make trim_dac`, schematic, ss, 1.62 V, -40 C, the tap at mid-supply): the tree
 of seven gates in series is 5.69 kohm and the EN switch 0.22 kohm, 0.43% of Rt (1.361 Mohm
@@ -280,7 +284,19 @@ code held before it, with done left low. The resonator must be quiet when cal ri
 ringing resonator puts its signal on the comparator's input: the drive must stay off (at VMID)
 for 6 x 2Q/w0 before cal, 190 ms at Q = 10,000.
 
-$CAL_TABLE
+| figure | condition | value | limit | unit | source |
+|---|---|---|---|---|---|
+| calibrated offset at the INA input, \|mean\| + 3 sigma | tt, 27 C, 10 samples | 0.155 | 0.3 | mV | extracted core, cal |
+| the same | ss_cold / ff_hot, 30 samples | 0.138 / 0.176 | 0.3 | mV | schematic, `make mismatch` (doc/crossings.md) |
+| time from cal rising to done rising | 1 MHz clock, every sample | 867.5 | 1000 | us | extracted core, cal |
+| code against the trim bench's ideal search on the same sample | tt, samples 1 to 10 | equal in 9, one code above in 1 | within one code | | extracted core, cal and trim |
+| comparator current with CAL_EN high, IN at the trip point | tt / ss_cold / ff_hot | 16.2 / 13.0 / 27.0 | 20 at tt | uA | extracted core, cal_cmp |
+
+The residual's mean sits about half a step below zero, because a bit is kept while OUT is still
+below VMID, as in the trim bench. The code comparison was read sample by sample from the codes
+that the cal and trim benches print for the same fixed-seed samples of one run; no row holds it.
+The comparator draws the most at its trip point, where the output NOR conducts through both
+halves. Between trips it draws 13.0 to 14.2 uA over IN from 0.1 V to VDD - 0.1 V.
 
 ![A calibration run: OUT - VMID through a 16 us low-pass, the code, CMP and CAL_EN](calibration.png)
 
@@ -296,7 +312,22 @@ bias cell's mirror (2.5 uA at tt), so with EN low the whole cell is off. Each in
 0.97 Mohm of res_high_po and an nfet gate capacitor of about 15 pF; it loads OUT and VMID with no
 DC current and 60 to 70 fF at 1 MHz.
 
-$CMP_TABLE
+| figure | tt, 27 C | ss_cold, -40 C | ff_hot, 125 C | limit | unit |
+|---|---|---|---|---|---|
+| trip point, \|mean\| + 3 sigma of 30 samples | 0.571 | 0.554 | 0.624 | 0.83 | mV |
+| trip point with no mismatch | 0.008 | 0.006 | 0.032 | | mV |
+| noise at the comparator's input, 1 Hz to 100 MHz | 27.8 | 23.0 | 35.2 | 40 | uV rms |
+| CMP 96 us after 0.12 mV past the trip point, the worse level's distance from its rail | 3.0e-7 | 2.3e-7 | 4.6e-6 | 10 | % of VDD |
+| time to a clean level, rising / falling | 22.0 / 20.6 | 20.6 / 19.8 | 22.6 / 19.6 | 96 | us |
+| filter time constant | 14.8 | 15.5 | 13.7 | | us |
+| supply current with EN low | 0.16 | 0.13 | 10.2 | | nA |
+| load on IN / REF at 1 MHz | 58 / 57 | 61 / 59 | 56 / 54 | 100 | fF |
+
+All from the comparator's bench on its extraction in the channel's run. The plan gives the
+comparator 1 mV at OUT for its offset and the filtered noise together; 0.83 mV of it is the
+offset row's and 0.17 mV the noise's at 3 sigma (the channel's 40 uV rms through the filter and
+the cell's own 40 uV at most). With EN low, and with EN high but no current at IB, CMP stays
+within 0.2 uV of VSS over IN from 0.1 V to VDD - 0.1 V.
 
 ### The logic
 
@@ -337,7 +368,7 @@ core, the powerdown bench of the whole run):
 |---|---|---|---|
 | tt | 0.072 uA | 0.077 uA | 0.897 uA |
 | ss_cold | 0.071 uA | 0.076 uA | 0.215 uA |
-| ff_hot | 0.072 uA | 0.089 uA | 4.20 uA |
+| ff_hot | 0.072 uA | 0.089 uA | 4.21 uA |
 
 Most of the idle current at 125 C flows in the op-amps' own PMOS current sources. With IB
 gone, each op-amp's pbias diode floats, and its mirrors multiply the diode's leakage: at
@@ -383,7 +414,7 @@ from the whole run, beside the transistors' (extracted core):
 | phase at 100 kHz (deg) | -3.55 | -3.43 | -5.13 | -4.96 | -2.38 | -2.31 |
 | bandwidth (MHz) | 2.37 | 2.53 | 1.66 | 1.78 | 3.45 | 3.70 |
 | noise at 100 kHz (pA/rtHz) | 2.67 at 27 C | | 2.37 at -40 C | | 3.02 at 125 C | 3.01 at 125 C |
-| offset, \|mean\| + 3 sigma (mV) | 4.59 | 5.15 | 4.80 | 5.06 (schematic) | 4.37 | 4.52 (schematic) |
+| offset, \|mean\| + 3 sigma (mV) | 4.59 | 4.96 | 4.80 | 5.06 (schematic) | 4.37 | 4.52 (schematic) |
 | THD at 4 uA peak (dB) | -65.7 | -69.4 | -54.0 | | -77.9 | |
 | trim correction at 0000000 (mV) | -7.19 | -7.18 | -6.53 | -6.52 | -7.84 | -7.82 |
 | trim correction at 1111111 (mV) | 7.04 | 7.03 | 6.39 | 6.38 | 7.67 | 7.65 |
