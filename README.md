@@ -298,10 +298,12 @@ CI (`bash .ci/run`) installs what it uses, runs `make test`, builds every layout
 channel's LEF and the extractions from source, prints signoff/pending and then runs
 `signoff run` on each configuration in signoff/, so that the verdict comes last.
 
-CI took 40 min 27 s of wall time on 8 cores in a clean clone beside the locked limits with an
-empty HOME on 2026-12-25, of which the channel's configuration took 37 min (spec 25.7 min,
-faults 11.2 min). That is over the 30 minutes that CI aims at, and it is recorded as a failure
-(Design failures, CI over its half hour with every leaf extracted): the extracted trim DAC's
-3,700 coupling capacitors slow every bench of the channel. Every configuration ended in
-SIGNOFF PASS with its lock item passed, but for channel_drawn, which ends in SIGNOFF OPEN with
-only the area goal open.
+CI took 20 min 35 s of wall time on 8 cores in a clean clone beside the locked limits with an
+empty HOME on 2026-12-25, against the 20 minutes that it aims at. The channel's configuration
+runs on seven cores beside the others and took 19 min 16 s (spec 990 s, faults 166 s); the
+others finished beside it within 11 minutes. A run of the same tree with the channel on all
+eight cores took 22 min 4 s, so seven are kept. Before the repairs of Design failures (CI over
+its half hour with every leaf extracted) CI took 40 min 27 s. Verdicts: SIGNOFF PASS for
+cal_cmp, ina_res, opamp, pulldown, tia_fb, trim_dac, trim_sar and vmid_div, and SIGNOFF OPEN
+for channel (only trim_residual_vdd_low open) and channel_drawn (only the area goal open, with
+Magic's DRC under its 'tool:' row), each with its lock item passed.

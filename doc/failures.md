@@ -361,8 +361,16 @@ of the whole channel.
     and an AC run with results equal to the last digit.
   - The tree fault is aimed at a sweep of the DAC alone (trim_dac_monotonic), which takes
     15 s a run instead of a channel sweep at every corner.
-- **Outcome:** the channel's spec check fell to about 4,900 s of CPU with the calibration bench
-  added. CI's wall time is in the README.
+- **Then:** with the comparator and the logic added, CI took 33 min, 25 min 23 s and 20 min 35 s
+  in three clean-clone runs, as the comparator's bench moved from DC sweeps to one servoed
+  operating point (95 s to 17 s a run on its extraction), func's runs were cut to 200 us and
+  150 us, the INA fault was aimed at the phase of Zt at each corner (three func runs instead of
+  the model at three corners), and the channel's configuration took seven cores beside the
+  others on one. A fourth run with the channel on all eight cores took 22 min 4 s.
+- **Outcome:** open by 35 s against the 20-minute aim. The channel's configuration takes
+  19 min 16 s of it (spec 990 s, faults 166 s); its spec check needs about 5,000 s of CPU, most
+  of it the trim bench (about 1,250 s), func, powerdown, startup and the calibration bench
+  (about 500 s each).
 
 ### A swept code held 1 us did not settle
 - **Failed:** with each code held 1 us, the sweep at 1.62 V and 125 C disagreed with the
