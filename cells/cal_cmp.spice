@@ -89,8 +89,8 @@ XMkeep o3 nbias VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.
 
 * OUTPUT
 * CMP = NOR(o3, EN_b): high only with EN high and the filtered IN above the filtered REF.
-XMnor_pe nor_mid EN_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnor_po CMP o3 nor_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnor_no CMP o3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnor_ne CMP EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnor_pe nor_mid EN_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, each twice the NMOS width for about equal edges
+XMnor_po CMP o3 nor_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 0.5 as in the other gate drives, for low leakage at ff and 125 C
+XMnor_no CMP o3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the logic's input and its wire
+XMnor_ne CMP EN_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds CMP at VSS with EN low
 .ends cal_cmp
