@@ -483,3 +483,23 @@ not built yet, and enter this table with it.
        calibration section. The mixed-signal bench runs with the resonator at rest and osc
        low, because the oscillator mode is not built yet (sustaining_loop in signoff/pending)
 
+Documents read against the channel
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - d1
+     - Documents claimed more than the channel does
+     - TRIM between rails; a large step before a decision; comparator at a fixed IB; the
+       LEF's box
+     - minor
+     - each statement narrowed; ORIGIN at the layout's corner
+     - the README, datasheet, cal_cmp.toml, layout/lef.py

@@ -21,7 +21,9 @@ def rects(region, dbu):
 
 def abstract(gds=GDS):
     """A LEF macro of the top cell: signal pins on met4 at the left edge, the supply rings on
-    met5, and obstructions over everything else."""
+    met5, and obstructions over everything else. Shapes keep the layout's coordinates; ORIGIN
+    moves the layout's lower-left corner to the placement point, so SIZE is a box that holds
+    every shape."""
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -65,7 +67,8 @@ def abstract(gds=GDS):
         raise SystemExit(f"{gds}: met5 other than the supply rings")
 
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {top.name}", "  CLASS BLOCK ;", f"  FOREIGN {top.name} 0 0 ;", "  ORIGIN 0 0 ;",
+             f"MACRO {top.name}", "  CLASS BLOCK ;", f"  FOREIGN {top.name} 0 0 ;",
+             f"  ORIGIN {-box.left * dbu:.3f} {-box.bottom * dbu:.3f} ;",
              f"  SIZE {box.width() * dbu:.3f} BY {box.height() * dbu:.3f} ;", "  SYMMETRY X Y ;"]
     for net in sorted(pins, key=lambda name: (name in SUPPLIES, name)):
         use = {"VDD": "POWER", "VSS": "GROUND"}.get(net, "SIGNAL")

@@ -61,10 +61,14 @@ build/lef), which are built from source and never committed.
 The signal pins are the first 6 um of their routing tracks at the left edge, 0.5 um wide,
 from the top: CMP, CAL_EN, REF, VMID, OUT, IIN (between two VSS shields), EN, TRIM6 .. TRIM0.
 The LEF gives each pin there with its direction and obstructs everything else below met5.
+Its SIZE is the layout's bounding box, and its ORIGIN moves that box's lower-left corner, not
+the GDS origin, to the placement point, so the box holds every shape.
 
-EN, TRIM and CAL_EN are gates with no DC current; below 0.3 VDD reads low and above 0.7 VDD
-high. Every bench ties EN high, CAL_EN low and the code to 1000000 through a 1 kohm driver
-(benches/mode_pins.spice) unless it tests a mode.
+EN, TRIM and CAL_EN are gates with no DC current. EN and CAL_EN read low below 0.3 VDD and
+high above 0.7 VDD. TRIM6..TRIM0 must be driven to the rails: each drives one side of its tree
+level's transmission gates directly, so a level between the rails leaves a deselected switch
+partly on and moves the correction. Every bench ties EN high, CAL_EN low and the code to
+1000000 through a 1 kohm driver (benches/mode_pins.spice) unless it tests a mode.
 
 The calibration logic, trim_sar, is a block of its own beside the channel (rtl/trim_sar.sv,
 hardened on sky130_fd_sc_hd by the kit's OpenROAD flow, flow/trim_sar.sh). It takes the
@@ -149,7 +153,7 @@ The project's own rows for the trim, the calibration and the power-down, from th
 | wake_up | <= 50 us | 10.4 | 12.0 | ss_cold 125 C | met |
 | cal_offset, the comparator's trip point, 30 samples a corner | within 0.83 mV | 0.571 | 0.624 | ff_hot | met |
 | cal_noise, at the comparator's input | <= 40 uV | 27.8 | 35.2 | ff_hot | met |
-| cal_resolution, CMP 96 us after 0.12 mV | within 10% of VDD | 3.0e-7 | 4.6e-6 | ff_hot | met |
+| cal_resolution, CMP 96 us after IN steps from 0.12 mV on the other side of the trip point to 0.12 mV past it | within 10% of VDD | 3.0e-7 | 4.6e-6 | ff_hot | met |
 | cal_current, EN high, at the trip point | <= 20 uA | 16.2 | 16.2 | tt | met |
 | cal_residual, calibrated on chip, 10 samples | within 0.3 mV | 0.155 | 0.155 | tt | met |
 | cal_time, cal to done, every sample | <= 1000 us | 867.5 | 867.5 | tt | met |
@@ -188,8 +192,9 @@ The calibration rows come from the cal bench: the transistor channel with cal_cm
 trim_sar compiled by Icarus and run inside ngspice through d_cosim, with a 1 MHz clock and the
 resonator at rest. EN rises at 5 us and cal at 70 us, and the residual is V(OUT) - V(VMID)
 over 10, averaged over 40 us from 10 us after done. The comparator's own rows run its block
-bench on its extraction; cal_offset's trip point comes from one operating point with IN held
-by a servo, under 30 samples at each corner.
+bench on its extraction, which feeds IB from a fixed 2.5 uA at every corner, while IB5 follows
+the bias cell's current in the channel; cal_offset's trip point comes from one operating point
+with IN held by a servo, under 30 samples at each corner.
 
 The phase-margin rows hold more than one loop. pm_ina_a1 and pm_ina_a2 are the smallest of
 each op-amp probed alone and of A1 and A2 probed together in common and differential mode.
@@ -243,7 +248,7 @@ signoff/channel_drawn.toml.
 | vmid_div | 16300 um^2 (130.4 um x 125.0 um) | vmid_div.toml, MID - VDD/2 within 0.5 mV | +0.231 mV, ss_cold 125 C |
 | trim_dac | 29451 um^2 (222.9 um x 132.1 um) | trim_dac.toml, Rf I(OUT) at 0000000 and 1111111 at 1.62 V, 6.0 to 7.3 mV each way | 6.27 mV, ff_hot 125 C |
 | pulldown | 260 um^2 (16.1 um x 16.1 um) | pulldown.toml, each switch's leakage with EN high at most 1 nA | 0.044 nA, ff_hot 125 C |
-| cal_cmp | 26479 um^2 (180.8 um x 146.5 um) | cal_cmp.toml, CMP 96 us after IN steps 0.12 mV past the trip point, within 10% of its rail | 5.9e-6 % of VDD, ss_cold 125 C |
+| cal_cmp | 26479 um^2 (180.8 um x 146.5 um) | cal_cmp.toml, CMP 96 us after IN steps from 0.12 mV on the other side of the trip point to 0.12 mV past it, within 10% of its rail | 5.9e-6 % of VDD, ss_cold 125 C |
 | channel | 245298 um^2 (719.1 um x 341.1 um) | channel_drawn.toml, see the table above | |
 | trim_sar | 8100 um^2 die (90 um x 90 um), 2536 um^2 of cells | trim_sar.toml, the testbench and the OpenROAD flow, see Calibration | |
 

@@ -19,7 +19,7 @@ channel down.
                                                   ├─ INA: A1, A2 (x5), A3 (x2) ──► OUT, 10 pF
  REF (antiphase drive via Cref, biased from VMID) ► INP ┘        ▲ VR
  VMID buffer: divider, A4 ───────────────────────────────────────┴──► VMID pin
- bias: beta multiplier, start-up ── IB0..IB4 ──► A0 .. A4
+ bias: beta multiplier, start-up ── IB0..IB5 ──► A0 .. A4, cal_cmp
  trim_dac: string VDD..VSS, middle at VMID, tree by TRIM6..TRIM0, Rt ──► IIN
  EN ──► bias, VMID divider, trim string; pulldown holds OUT, VMID, TIA_OUT at VSS when low
  OUT, VMID ── 16 us filters ── cal_cmp ──► CMP ──► trim_sar ──► TRIM6..0, busy ──► CAL_EN
@@ -65,9 +65,12 @@ benches/crossings.toml, where every cell is simulated from its schematic (`make 
 
 EN, TRIM and CAL_EN draw no DC current: they drive only gates, of inverters and switches in
 bias, vmid_div, trim_dac, pulldown and cal_cmp.
-Drive them to VSS or VDD (below 0.3 VDD low, above 0.7 VDD high); every bench drives them
-through 1 kohm. One step of the code moves the settled output by at most 1.4 mV (0.14 mV at
-the INA input); no bench changes the code while the channel runs.
+Drive them to VSS or VDD; every bench drives them through 1 kohm. EN and CAL_EN read low
+below 0.3 VDD and high above 0.7 VDD. TRIM6..TRIM0 must be driven to the rails: each drives one
+side of its tree level's transmission gates directly, so a level between the rails leaves a
+deselected switch partly on and moves the correction; trim_sar drives them rail to rail. One
+step of the code moves the settled output by at most 1.4 mV (0.14 mV at the INA input); no
+bench changes the code while the channel runs.
 
 ## Operating conditions
 
@@ -290,13 +293,14 @@ for 6 x 2Q/w0 before cal, 190 ms at Q = 10,000.
 | the same | ss_cold / ff_hot, 30 samples | 0.138 / 0.176 | 0.3 | mV | schematic, `make mismatch` (doc/crossings.md) |
 | time from cal rising to done rising | 1 MHz clock, every sample | 867.5 | 1000 | us | extracted core, cal |
 | code against the trim bench's ideal search on the same sample | tt, samples 1 to 10 | equal in 9, one code above in 1 | within one code | | extracted core, cal and trim |
-| comparator current with CAL_EN high, IN at the trip point | tt / ss_cold / ff_hot | 16.2 / 13.0 / 27.0 | 20 at tt | uA | extracted core, cal_cmp |
+| comparator current with CAL_EN high, IN at the trip point, IB held at 2.5 uA | tt / ss_cold / ff_hot | 16.2 / 13.0 / 27.0 | 20 at tt | uA | extracted core, cal_cmp |
 
 The residual's mean sits about half a step below zero, because a bit is kept while OUT is still
 below VMID, as in the trim bench. The code comparison was read sample by sample from the codes
 that the cal and trim benches print for the same fixed-seed samples of one run; no row holds it.
 The comparator draws the most at its trip point, where the output NOR conducts through both
-halves. Between trips it draws 13.0 to 14.2 uA over IN from 0.1 V to VDD - 0.1 V.
+halves. Between trips it draws 13.0 to 14.2 uA over IN from 0.1 V to VDD - 0.1 V, with IB
+at 2.5 uA.
 
 ![A calibration run: OUT - VMID through a 16 us low-pass, the code, CMP and CAL_EN](calibration.png)
 
@@ -317,13 +321,15 @@ DC current and 60 to 70 fF at 1 MHz.
 | trip point, \|mean\| + 3 sigma of 30 samples | 0.571 | 0.554 | 0.624 | 0.83 | mV |
 | trip point with no mismatch | 0.008 | 0.006 | 0.032 | | mV |
 | noise at the comparator's input, 1 Hz to 100 MHz | 27.8 | 23.0 | 35.2 | 40 | uV rms |
-| CMP 96 us after 0.12 mV past the trip point, the worse level's distance from its rail | 3.0e-7 | 2.3e-7 | 4.6e-6 | 10 | % of VDD |
-| time to a clean level, rising / falling | 22.0 / 20.6 | 20.6 / 19.8 | 22.6 / 19.6 | 96 | us |
+| CMP 96 us after IN steps from 0.12 mV on the other side of the trip point to 0.12 mV past it, the worse level's distance from its rail | 3.0e-7 | 2.3e-7 | 4.6e-6 | 10 | % of VDD |
+| time to a clean level after the same step, rising / falling | 22.0 / 20.6 | 20.6 / 19.8 | 22.6 / 19.6 | 96 | us |
 | filter time constant | 14.8 | 15.5 | 13.7 | | us |
 | supply current with EN low | 0.16 | 0.13 | 10.2 | | nA |
 | load on IN / REF at 1 MHz | 58 / 57 | 61 / 59 | 56 / 54 | 100 | fF |
 
-All from the comparator's bench on its extraction in the channel's run. The plan gives the
+All from the comparator's bench on its extraction in the channel's run. That bench feeds IB
+from a fixed 2.5 uA at every corner, and the figures hold for that current; in the channel IB5
+follows the bias cell's current, which is not 2.5 uA at ss_cold and ff_hot. The plan gives the
 comparator 1 mV at OUT for its offset and the filtered noise together; 0.83 mV of it is the
 offset row's and 0.17 mV the noise's at 3 sigma (the channel's 40 uV rms through the filter and
 the cell's own 40 uV at most). With EN low, and with EN high but no current at IB, CMP stays
@@ -467,7 +473,7 @@ them all. The channel's benches simulate every leaf extracted.
 | vmid_div | 16300 um^2 | 130.4 um x 125.0 um | signoff/vmid_div.toml, MID against VDD/2 |
 | trim_dac | 29451 um^2 | 222.9 um x 132.1 um | signoff/trim_dac.toml, the reach at both end codes |
 | pulldown | 260 um^2 | 16.1 um x 16.1 um | signoff/pulldown.toml, each switch's leakage |
-| cal_cmp | 26479 um^2 | 180.8 um x 146.5 um | signoff/cal_cmp.toml, CMP 96 us after a 0.12 mV overdrive |
+| cal_cmp | 26479 um^2 | 180.8 um x 146.5 um | signoff/cal_cmp.toml, CMP 96 us after IN steps from 0.12 mV on the other side of the trip point to 0.12 mV past it |
 | channel | 245298 um^2 | 719.1 um x 341.1 um | signoff/channel_drawn.toml, transimpedance and bandwidth |
 
 Each configuration runs both DRC decks, LVS and the extraction, and holds its row at the three
